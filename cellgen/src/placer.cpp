@@ -279,9 +279,43 @@ Placement EulerPlacer::place(const Circuit& circuit, const LayoutSpec& spec, con
     if (spec.sites > 0 && spec.sites < least_sites)
         throw GenError("CG-035", circuit.cell + ": cannot be placed within " + std::to_string(spec.sites) + " sites; the columns need " +
                                      std::to_string(least_sites) + " (" + tech.source("diff_spacing") + ")");
-    placement.sites = spec.sites > 0 ? spec.sites : least_sites;
-    placement.width = placement.sites * site;
+    placement.sites = least_sites;
+    placement.width = least;
+    if (spec.sites > least_sites) return spread(placement, spec.sites, tech);
     return placement;
+}
+
+Placement spread(const Placement& least, int sites, const Tech& tech) {
+    Coord pitch = tech.grid("column_pitch");
+    Coord site = tech.rule("site_width");
+    Placement wide = least;
+    wide.sites = sites;
+    wide.width = sites * site;
+    size_t count = least.columns.size();
+    if (count == 0) return wide;
+
+    Coord right_margin = least.width - least.columns.back().x;
+    Coord left_margin = least.columns.front().x;
+    Coord margin = std::min(left_margin, right_margin);
+    long extra = long((wide.width - least.columns.back().x - margin) / pitch);
+    std::vector<long> added(count, 0);  // pitches added before each column
+    if (count == 1) {
+        added[0] = extra / 2;
+    } else {
+        std::vector<size_t> order;
+        size_t middle = count / 2;
+        for (size_t step = 0; order.size() < count - 1; ++step) {
+            if (middle + step < count && middle + step >= 1) order.push_back(middle + step);
+            if (step > 0 && middle >= step + 1 && order.size() < count - 1) order.push_back(middle - step);
+        }
+        for (long k = 0; k < extra; ++k) added[order[size_t(k) % order.size()]]++;
+    }
+    Coord shift = 0;
+    for (size_t c = 0; c < count; ++c) {
+        shift += added[c] * pitch;
+        wide.columns[c].x = least.columns[c].x + shift;
+    }
+    return wide;
 }
 
 }  // namespace cellgen

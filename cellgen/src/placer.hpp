@@ -27,6 +27,10 @@ struct Placement {
 std::string left_net(const Device& device, bool flip);
 std::string right_net(const Device& device, bool flip);
 
+// the same columns spread over a wider cell, extra pitches going to the gaps
+// from the middle outwards
+Placement spread(const Placement& least, int sites, const Tech& tech);
+
 class Placer {
 public:
     virtual ~Placer() = default;

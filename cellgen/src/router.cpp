@@ -528,9 +528,18 @@ std::optional<Shape> Maze::patch() {
                 Rect first = nearest(sa.rect, sb.rect), second = nearest(sb.rect, sa.rect);
                 Rect corner_one = centred(first.x0 + first.width() / 2, second.y0 + second.height() / 2, wire, wire);
                 Rect corner_two = centred(second.x0 + second.width() / 2, first.y0 + first.height() / 2, wire, wire);
-                std::vector<std::vector<Rect>> options = {{first.hull(corner_one), corner_one.hull(second)},
-                                                          {first.hull(corner_two), corner_two.hull(second)},
-                                                          {first.hull(second)}};
+                std::vector<std::vector<Rect>> options;
+                Coord overlap_y = std::min(sa.rect.y1, sb.rect.y1) - std::max(sa.rect.y0, sb.rect.y0);
+                Coord overlap_x = std::min(sa.rect.x1, sb.rect.x1) - std::max(sa.rect.x0, sb.rect.x0);
+                if (overlap_y >= wire)
+                    options.push_back({{std::min(sa.rect.x1, sb.rect.x1), std::max(sa.rect.y0, sb.rect.y0),
+                                        std::max(sa.rect.x0, sb.rect.x0), std::min(sa.rect.y1, sb.rect.y1)}});
+                if (overlap_x >= wire)
+                    options.push_back({{std::max(sa.rect.x0, sb.rect.x0), std::min(sa.rect.y1, sb.rect.y1),
+                                        std::min(sa.rect.x1, sb.rect.x1), std::max(sa.rect.y0, sb.rect.y0)}});
+                options.push_back({first.hull(corner_one), corner_one.hull(second)});
+                options.push_back({first.hull(corner_two), corner_two.hull(second)});
+                options.push_back({first.hull(second)});
                 bool done = false;
                 for (const auto& option : options) {
                     bool clear = true;

@@ -17,10 +17,12 @@ XND2 M GATE B1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XND1 B1 D NR VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
 * feedback stage, on while GATE is low
-XPF1 A2 F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XPF2 M GATE A2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XNF2 M GN B2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XNF1 B2 F NR VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+* Its stacks run in the opposite order to the input stage's, so both rows
+* share diffusion along one gate order (D GN F GATE).
+XPF2 A2 GATE VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XPF1 M F A2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XNF1 M F B2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XNF2 B2 GN NR VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
 * reset
 XPR M RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18

@@ -1,0 +1,76 @@
+#include "flow.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "circuit.hpp"
+#include "error.hpp"
+#include "mag_writer.hpp"
+#include "tech.hpp"
+
+namespace cellgen {
+
+Result generate(const Request& request, std::ostream* log) {
+    Tech tech = Tech::load(request.tech);
+    Circuit circuit = read_circuit(request.schematic, request.cell, tech);
+    LayoutSpec spec = read_layout_spec(request.layout, request.cell);
+
+    EulerPlacer placer;
+    RowBuilder builder;
+    MazeRouter router;
+    SkyMagWriter writer("cellgen");
+
+    Result result;
+    Placement least = placer.place(circuit, spec, tech);
+    result.placement = least;
+    if (log)
+        for (const auto& column : least.columns) {
+            auto side = [&](int index, bool flip) {
+                if (index < 0) return std::string("-");
+                const auto& device = circuit.devices[size_t(index)];
+                return device.name + " " + left_net(device, flip) + "|" + right_net(device, flip);
+            };
+            *log << "column x=" << tech.to_um(column.x) << " gate=" << column.gate << " n: " << side(column.n, column.n_flip)
+                 << " p: " << side(column.p, column.p_flip) << "\n";
+        }
+
+    // Without a width in the layout file, a cell that will not route is tried
+    // again a site wider, a fixed number of times.
+    static const std::set<std::string> crowded{"CG-041", "CG-050", "CG-051", "CG-054", "CG-055"};
+    int widen = spec.sites > 0 ? 0 : int(tech.cost("widen_sites"));
+    for (int extra = 0;; ++extra) {
+        try {
+            result.layout = builder.build(circuit, result.placement, tech);
+            result.stats = router.route(result.layout, circuit, spec, tech);
+            break;
+        } catch (const GenError& error) {
+            if (extra >= widen || !crowded.count(error.id())) throw;
+            result.placement = spread(least, least.sites + extra + 1, tech);
+        }
+    }
+
+    std::ostringstream text;
+    writer.write(result.layout, text);
+    result.mag = text.str();
+    return result;
+}
+
+void write_atomically(const std::string& path, const std::string& text, const std::string& cell) {
+    std::string temporary = path + ".partial";
+    {
+        std::ofstream out(temporary, std::ios::binary);
+        out << text;
+        if (!out) {
+            std::remove(temporary.c_str());
+            throw GenError("CG-091", cell + ": cannot write " + temporary);
+        }
+    }
+    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
+        std::remove(temporary.c_str());
+        throw GenError("CG-091", cell + ": cannot write " + path);
+    }
+}
+
+}  // namespace cellgen
