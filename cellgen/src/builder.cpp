@@ -73,19 +73,26 @@ void Drawing::draw_region(char row, const Region& region) {
     Coord cut = tech_.rule("licon_size");
     Coord cut_space = tech_.rule("licon_spacing");
     Coord enclosure = tech_.rule("licon_diff_enclosure_opposite");
-    Coord height = region.diffusion.height();
-    int cuts = int(std::max<Coord>(1, (height - 2 * enclosure - cut) / (cut + cut_space) + 1));
-    Coord span = cuts * cut + (cuts - 1) * cut_space;
-    Coord y = region.diffusion.y0 + (height - span) / 2;
-    if (y - region.diffusion.y0 < enclosure)
+    Coord li_enclosure = tech_.rule("li_licon_enclosure_adjacent");
+
+    // cuts stay inside the diffusion, and a signal strap stays clear of the li rail
+    Coord low = region.diffusion.y0 + enclosure, high = region.diffusion.y1 - enclosure;
+    if (!circuit_.is_supply(region.net)) {
+        Coord rail_clear = tech_.rule("rail_li1_width") / 2 + tech_.rule("li_spacing") + li_enclosure;
+        if (row == 'n') low = std::max(low, rail_clear);
+        else high = std::min(high, tech_.rule("cell_height") - rail_clear);
+    }
+    if (high - low < cut)
         throw GenError("CG-042", circuit_.cell + ": net " + region.net + ": diffusion too narrow for a contact (" +
-                                     tech_.source("licon_diff_enclosure_opposite") + ")");
+                                     tech_.source("licon_diff_enclosure_opposite") + ", " + tech_.source("li_spacing") + ")");
+    int cuts = int((high - low - cut) / (cut + cut_space) + 1);
+    Coord span = cuts * cut + (cuts - 1) * cut_space;
+    Coord y = low + (high - low - span) / 2;
     for (int k = 0; k < cuts; ++k) {
         Coord y0 = y + k * (cut + cut_space);
         add(contact, {region.contact_x - cut / 2, y0, region.contact_x + cut / 2, y0 + cut}, region.net);
     }
 
-    Coord li_enclosure = tech_.rule("li_licon_enclosure_adjacent");
     Rect strap{region.contact_x - cut / 2, y - li_enclosure, region.contact_x + cut / 2, y + span + li_enclosure};
     bool rail = false;
     if (region.net == circuit_.supply_low) {

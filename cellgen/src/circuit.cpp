@@ -12,11 +12,25 @@ namespace cellgen {
 
 namespace {
 
-double parameter(const netlist::Element& element, const std::string& key, const std::string& cell) {
+double parameter(const netlist::Element& element, const std::string& key, const std::string& cell,
+                 const std::string& file) {
     auto found = element.params.find(key);
     if (found == element.params.end())
         throw GenError("CG-012", cell + ": device " + element.name + " has no " + key);
-    return netlist::parse_value(found->second);
+    try {
+        return netlist::parse_value(found->second, file, element.line);
+    } catch (const netlist::ParseError& error) {
+        throw GenError("CG-012", cell + ": device " + element.name + " has " + key + "=" + found->second +
+                                     ", which is not a number (" + file + ":" + std::to_string(element.line) + ")");
+    }
+}
+
+Coord on_grid(const Tech& tech, double value, const std::string& what) {
+    try {
+        return tech.to_db(value);
+    } catch (const GenError&) {
+        throw GenError("CG-019", what + " is off the " + std::to_string(tech.unit_um()) + " um database grid");
+    }
 }
 
 }  // namespace
@@ -66,16 +80,17 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
             throw GenError("CG-016", cell + ": device " + device.name + " has bulk " + device.bulk + ", the row needs " +
                                          expected_bulk);
 
-        double width = parameter(element, "w", cell);
-        double length = parameter(element, "l", cell);
-        device.length = tech.to_db(length);
+        double width = parameter(element, "w", cell, schematic);
+        double length = parameter(element, "l", cell, schematic);
+        std::string where = cell + ": device " + device.name;
+        device.length = on_grid(tech, length, where + " l=" + std::to_string(length));
         bool length_ok = false;
         for (Coord allowed : rule->lengths) length_ok = length_ok || allowed == device.length;
         if (!length_ok)
             throw GenError("CG-015", cell + ": device " + device.name + " has l=" + std::to_string(length) +
                                          ", which the rule table does not hold for " + element.model);
 
-        Coord total = tech.to_db(width);
+        Coord total = on_grid(tech, width, where + " w=" + std::to_string(width));
         if (total < tech.rule("diff_width_min"))
             throw GenError("CG-017", cell + ": device " + device.name + " is " + std::to_string(width) +
                                          " um wide, under " + tech.source("diff_width_min"));
@@ -87,6 +102,10 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
         if (finger * fingers != total)
             throw GenError("CG-018", cell + ": device " + device.name + " cannot be folded into " +
                                          std::to_string(fingers) + " equal fingers on the database grid");
+        if (finger < tech.rule("diff_width_min"))
+            throw GenError("CG-017", cell + ": device " + device.name + " is wider than its row and its " + std::to_string(fingers) +
+                                         " fingers would be " + std::to_string(tech.to_um(finger)) + " um wide, under " +
+                                         tech.source("diff_width_min"));
         for (int index = 0; index < fingers; ++index) {
             Device part = device;
             part.width = finger;

@@ -1,5 +1,6 @@
 #include "flow.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -16,6 +17,11 @@ Result generate(const Request& request, std::ostream* log) {
     Tech tech = Tech::load(request.tech);
     Circuit circuit = read_circuit(request.schematic, request.cell, tech);
     LayoutSpec spec = read_layout_spec(request.layout, request.cell);
+    for (const auto& [net, side] : spec.pins)
+        if (std::find(circuit.ports.begin(), circuit.ports.end(), net) == circuit.ports.end() || circuit.is_supply(net) ||
+            net == "VPB" || net == "VNB")
+            throw GenError("CG-022", request.cell + ": layout file " + request.layout + " places a pin for " + net +
+                                         ", which is no signal port of the schematic");
 
     EulerPlacer placer;
     RowBuilder builder;

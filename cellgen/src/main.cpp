@@ -12,7 +12,7 @@
 namespace {
 
 const char* kUsage =
-    "usage: cellgen --cell NAME --schematic FILE.spice --layout FILE.layout --out FILE.mag [--tech FILE] [--verbose]\n";
+    "CG-090 usage: cellgen --cell NAME --schematic FILE.spice --layout FILE.layout --out FILE.mag [--tech FILE] [--verbose]\n";
 
 }  // namespace
 
@@ -25,7 +25,7 @@ int main(int argc, char** argv) {
         std::string arg = argv[k];
         auto value = [&](std::string& target) {
             if (k + 1 >= argc) {
-                std::cerr << "CG-090 " << arg << " needs a value\n" << kUsage;
+                std::cerr << "CG-090 " << arg << " needs a value\n";
                 std::exit(2);
             }
             target = argv[++k];
@@ -37,7 +37,7 @@ int main(int argc, char** argv) {
         else if (arg == "--tech") value(request.tech);
         else if (arg == "--verbose") verbose = true;
         else {
-            std::cerr << "CG-090 unknown argument " << arg << "\n" << kUsage;
+            std::cerr << "CG-090 unknown argument " << arg << "\n";
             return 2;
         }
     }

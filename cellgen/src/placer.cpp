@@ -230,7 +230,10 @@ Placement EulerPlacer::place(const Circuit& circuit, const LayoutSpec& spec, con
 
     Ordered chosen;
     std::vector<Column> chosen_columns;
-    for (const auto& columns : pairings(circuit)) {
+    // the exact search grows as 2^columns, so wide cells try fewer pairings
+    auto options = pairings(circuit);
+    if (!options.empty() && options.front().size() > 10) options.resize(std::min<size_t>(options.size(), 4));
+    for (const auto& columns : options) {
         if (int(columns.size()) > kMaxColumns)
             throw GenError("CG-033", circuit.cell + ": " + std::to_string(columns.size()) +
                                          " columns is more than the placer orders exactly (" + std::to_string(kMaxColumns) + ")");

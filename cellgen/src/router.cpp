@@ -486,85 +486,106 @@ void Maze::emit(RouteStats& stats) {
     }
 }
 
-// whether the space between two shapes of one net is already filled by that net
-bool gap_covered(const std::vector<Shape>& shapes, const Shape& a, const Shape& b) {
-    Rect gap;
-    gap.x0 = std::min(a.rect.x1, b.rect.x1) < std::max(a.rect.x0, b.rect.x0) ? std::min(a.rect.x1, b.rect.x1) : std::max(a.rect.x0, b.rect.x0);
-    gap.x1 = std::min(a.rect.x1, b.rect.x1) < std::max(a.rect.x0, b.rect.x0) ? std::max(a.rect.x0, b.rect.x0) : std::min(a.rect.x1, b.rect.x1);
-    gap.y0 = std::min(a.rect.y1, b.rect.y1) < std::max(a.rect.y0, b.rect.y0) ? std::min(a.rect.y1, b.rect.y1) : std::max(a.rect.y0, b.rect.y0);
-    gap.y1 = std::min(a.rect.y1, b.rect.y1) < std::max(a.rect.y0, b.rect.y0) ? std::max(a.rect.y0, b.rect.y0) : std::min(a.rect.y1, b.rect.y1);
-    if (gap.x1 <= gap.x0 || gap.y1 <= gap.y0) return false;
-    std::vector<char> filled(size_t(gap.width() * gap.height()), 0);
-    for (const auto& shape : shapes) {
-        if (shape.layer != a.layer || shape.net != a.net || !shape.rect.overlaps(gap)) continue;
-        for (Coord y = std::max(gap.y0, shape.rect.y0); y < std::min(gap.y1, shape.rect.y1); ++y)
-            for (Coord x = std::max(gap.x0, shape.rect.x0); x < std::min(gap.x1, shape.rect.x1); ++x)
-                filled[size_t((y - gap.y0) * gap.width() + (x - gap.x0))] = 1;
-    }
-    return std::all_of(filled.begin(), filled.end(), [](char c) { return c != 0; });
-}
+// Square-window closing of one net's paint on one layer: every gap and notch
+// narrower than the spacing rule is filled, which the decks would otherwise
+// flag, because they judge spacing whatever the net.
+std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord spacing) {
+    Coord half = (spacing + 1) / 2;
+    Rect box = rects.front();
+    for (const auto& r : rects) box = box.hull(r);
+    box = {box.x0 - 2 * half, box.y0 - 2 * half, box.x1 + 2 * half, box.y1 + 2 * half};
+    size_t width = size_t(box.width()), height = size_t(box.height());
+    std::vector<char> paint(width * height, 0);
+    for (const auto& r : rects)
+        for (Coord y = r.y0; y < r.y1; ++y)
+            std::fill(paint.begin() + long(size_t(y - box.y0) * width + size_t(r.x0 - box.x0)),
+                      paint.begin() + long(size_t(y - box.y0) * width + size_t(r.x1 - box.x0)), 1);
 
-// join shapes of one net that come closer than the spacing rule without touching
-std::optional<Shape> Maze::patch() {
-    Coord wire = tech_.rule("li_width");
-    std::set<std::tuple<int, Rect, std::string>> present;
-    for (const auto& shape : layout_.shapes) present.insert({int(shape.layer), shape.rect, shape.net});
-    for (int round = 0; round < 8; ++round) {
-        std::vector<Shape> added;
-        for (size_t a = 0; a < layout_.shapes.size(); ++a) {
-            const Shape& sa = layout_.shapes[a];
-            if (sa.net.empty() || (sa.layer != Layer::Locali && sa.layer != Layer::Metal1)) continue;
-            for (size_t b = a + 1; b < layout_.shapes.size(); ++b) {
-                const Shape& sb = layout_.shapes[b];
-                if (sb.layer != sa.layer || sb.net != sa.net) continue;
-                if (sa.rect.touches(sb.rect) || !too_close(sa.rect, sb.rect, spacing(sa.layer))) continue;
-                if (gap_covered(layout_.shapes, sa, sb)) continue;
-                auto nearest = [&](const Rect& r, const Rect& other) {
-                    Coord x = std::clamp((other.x0 + other.x1) / 2, r.x0 + wire / 2, r.x1 - wire / 2);
-                    Coord y = std::clamp((other.y0 + other.y1) / 2, r.y0 + wire / 2, r.y1 - wire / 2);
-                    return centred(x, y, std::min(wire, r.width()), std::min(wire, r.height()));
-                };
-                // an L through either corner, else the straight hull, whichever keeps clear of other nets
-                Rect first = nearest(sa.rect, sb.rect), second = nearest(sb.rect, sa.rect);
-                Rect corner_one = centred(first.x0 + first.width() / 2, second.y0 + second.height() / 2, wire, wire);
-                Rect corner_two = centred(second.x0 + second.width() / 2, first.y0 + first.height() / 2, wire, wire);
-                std::vector<std::vector<Rect>> options;
-                Coord overlap_y = std::min(sa.rect.y1, sb.rect.y1) - std::max(sa.rect.y0, sb.rect.y0);
-                Coord overlap_x = std::min(sa.rect.x1, sb.rect.x1) - std::max(sa.rect.x0, sb.rect.x0);
-                if (overlap_y >= wire)
-                    options.push_back({{std::min(sa.rect.x1, sb.rect.x1), std::max(sa.rect.y0, sb.rect.y0),
-                                        std::max(sa.rect.x0, sb.rect.x0), std::min(sa.rect.y1, sb.rect.y1)}});
-                if (overlap_x >= wire)
-                    options.push_back({{std::max(sa.rect.x0, sb.rect.x0), std::min(sa.rect.y1, sb.rect.y1),
-                                        std::min(sa.rect.x1, sb.rect.x1), std::max(sa.rect.y0, sb.rect.y0)}});
-                options.push_back({first.hull(corner_one), corner_one.hull(second)});
-                options.push_back({first.hull(corner_two), corner_two.hull(second)});
-                options.push_back({first.hull(second)});
-                bool done = false;
-                for (const auto& option : options) {
-                    bool clear = true;
-                    for (const auto& rect : option)
-                        for (const auto& other : layout_.shapes)
-                            if (other.layer == sa.layer && !other.net.empty() && other.net != sa.net &&
-                                too_close(rect, other.rect, spacing(sa.layer)))
-                                clear = false;
-                    if (!clear) continue;
-                    for (const auto& rect : option)
-                        if (present.insert({int(sa.layer), rect, sa.net}).second) added.push_back({sa.layer, rect, sa.net});
-                    done = true;
-                    break;
+    // running window along rows, then columns: max to dilate, min to erode
+    auto filter = [&](const std::vector<char>& in, bool grow) {
+        std::vector<char> across(in.size()), out(in.size());
+        for (size_t y = 0; y < height; ++y) {
+            long count = 0;
+            for (size_t x = 0; x < width + size_t(half); ++x) {
+                if (x < width) count += in[y * width + x];
+                if (x >= size_t(2 * half + 1)) count -= in[y * width + x - size_t(2 * half + 1)];
+                if (x >= size_t(half)) {
+                    size_t at = x - size_t(half);
+                    long span = long(std::min(width - 1, at + size_t(half)) - (at >= size_t(half) ? at - size_t(half) : 0) + 1);
+                    across[y * width + at] = grow ? count > 0 : count == span && at >= size_t(half) && at + size_t(half) < width;
                 }
-                if (!done) return Shape{sa.layer, first.hull(second), sa.net};
             }
         }
-        if (added.empty()) return std::nullopt;
-        if (std::getenv("CELLGEN_DEBUG"))
-            for (const auto& shape : added)
-                std::fprintf(stderr, "round %d patch %s %s %.3f %.3f %.3f %.3f\n", round, magic_name(shape.layer), shape.net.c_str(),
-                             tech_.to_um(shape.rect.x0), tech_.to_um(shape.rect.y0), tech_.to_um(shape.rect.x1), tech_.to_um(shape.rect.y1));
-        layout_.shapes.insert(layout_.shapes.end(), added.begin(), added.end());
+        for (size_t x = 0; x < width; ++x) {
+            long count = 0;
+            for (size_t y = 0; y < height + size_t(half); ++y) {
+                if (y < height) count += across[y * width + x];
+                if (y >= size_t(2 * half + 1)) count -= across[(y - size_t(2 * half + 1)) * width + x];
+                if (y >= size_t(half)) {
+                    size_t at = y - size_t(half);
+                    long span = long(std::min(height - 1, at + size_t(half)) - (at >= size_t(half) ? at - size_t(half) : 0) + 1);
+                    out[at * width + x] = grow ? count > 0 : count == span && at >= size_t(half) && at + size_t(half) < height;
+                }
+            }
+        }
+        return out;
+    };
+    std::vector<char> closed = filter(filter(paint, true), false);
+
+    // new paint as rectangles: runs along each row, merged with equal runs above
+    std::vector<Rect> fill;
+    std::map<std::pair<Coord, Coord>, size_t> open;
+    for (size_t y = 0; y <= height; ++y) {
+        std::map<std::pair<Coord, Coord>, size_t> next;
+        if (y < height) {
+            for (size_t x = 0; x < width;) {
+                if (!closed[y * width + x] || paint[y * width + x]) {
+                    ++x;
+                    continue;
+                }
+                size_t end = x;
+                while (end < width && closed[y * width + end] && !paint[y * width + end]) ++end;
+                std::pair<Coord, Coord> run{box.x0 + Coord(x), box.x0 + Coord(end)};
+                auto found = open.find(run);
+                if (found != open.end()) {
+                    next[run] = found->second;
+                    open.erase(found);
+                } else {
+                    fill.push_back({run.first, box.y0 + Coord(y), run.second, box.y0 + Coord(y)});
+                    next[run] = fill.size() - 1;
+                }
+                x = end;
+            }
+        }
+        for (const auto& [run, index] : open) fill[index].y1 = box.y0 + Coord(y);
+        open = next;
     }
-    throw GenError("CG-055", circuit_.cell + ": wiring gaps could not be closed (" + tech_.source("li_spacing") + ")");
+    return fill;
+}
+
+// fills one net's gaps on li1 and met1; a fill that crowds another net is
+// returned instead, so the router can keep that net away from the spot
+std::optional<Shape> Maze::patch() {
+    std::vector<Shape> added;
+    std::set<std::string> nets;
+    for (const auto& shape : layout_.shapes)
+        if (!shape.net.empty()) nets.insert(shape.net);
+    for (const auto& net : nets)
+        for (Layer layer : {Layer::Locali, Layer::Metal1}) {
+            std::vector<Rect> rects;
+            for (const auto& shape : layout_.shapes)
+                if (shape.net == net && shape.layer == layer) rects.push_back(shape.rect);
+            if (rects.empty()) continue;
+            for (const auto& fill : closing_fill(rects, spacing(layer))) {
+                for (const auto& other : layout_.shapes)
+                    if (other.layer == layer && !other.net.empty() && other.net != net &&
+                        too_close(fill, other.rect, spacing(layer)))
+                        return Shape{layer, fill, net};
+                added.push_back({layer, fill, net});
+            }
+        }
+    layout_.shapes.insert(layout_.shapes.end(), added.begin(), added.end());
+    return std::nullopt;
 }
 
 void Maze::dump() const {
@@ -681,7 +702,8 @@ RouteStats Maze::run() {
         std::optional<Shape> gap = patch();
         if (!gap) break;
         if (attempt + 1 >= attempts)
-            throw GenError("CG-055", circuit_.cell + ": net " + gap->net + " leaves a gap under " + tech_.source("li_spacing") + " at (" +
+            throw GenError("CG-055", circuit_.cell + ": net " + gap->net + " leaves a gap under " +
+                                         tech_.source(gap->layer == Layer::Locali ? "li_spacing" : "met1_spacing") + " at (" +
                                          std::to_string(tech_.to_um(gap->rect.x0)) + ", " + std::to_string(tech_.to_um(gap->rect.y0)) +
                                          ") um that cannot be closed after " + std::to_string(attempts) + " attempts");
         if (std::getenv("CELLGEN_DEBUG"))

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The architecture of the library was reviewed before the first cell was drawn. The review looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each finding of the design review of the architecture is listed here with its fix and the test or run that covers it, under the same identifiers (R1 to R9).
+
+Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells, which are not built yet. Their tests are listed as ``plan:review-R2`` to ``plan:review-R8`` in signoff/pending and move into this table as they are written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Magic grows hvtp only 0.18 um around each hvt channel. Beside a kit tap cell or a row above, the gap to the kit's full-width band is below the hvtp.2 spacing of 0.38 um, so every generated cell fails DRC and abutment.
+     - The row template carries the kit's full-width hvtp, nsdm and psdm bands, which cellgen writes as MASKHINTS_HVTP, MASKHINTS_NSDM and MASKHINTS_PSDM properties.
+     - The cellgen unit tests that compare the written bands and n-well with the row template values ("dlrtp_1 bands and well follow the row template" and the same for an inverter), and signoff drc and abutment in every CI run.
+   * - R2
+     - high
+     - Near the hold boundary of dlclkrp_1 (GATE falling just after CLK rises) EN sags and GCLK dips, yet the stored value is right and the edge is on time. Bisection then stops at the metastable point and the Liberty hold is optimistic. The latches' D hold has the same fault.
+     - A transient passes only if an output with no expected edge stays within 10% of its rail for the whole window, and an expected GCLK pulse is at least 90% as wide as the CLK pulse.
+     - Characteriser tests with a 15% dip and an 85% pulse, which must both fail, and signoff arcs. Later part (``plan:review-R2``).
+   * - R3
+     - high
+     - At ss_100C_1v60, RESET_B asserted 0.3 ns after CLK rises would clear EN asynchronously, cut GCLK to a runt pulse and half-write the latches of the cleared word. No Liberty check covers that assertion.
+     - RESET_B gates the data of the enable latch. It clears EN at once while CLK is low and never shortens a running pulse, and it is timed like GATE.
+     - The project's bench that asserts RESET_B in the middle of a GCLK pulse at both corners and requires the pulse to be at least 90% as wide as CLK's, as a ``[[spec]]`` row. Later part (``plan:review-R3``).
+   * - R4
+     - high
+     - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
+     - One ngspice process per cell and corner, constraint searches seeded from the neighbouring grid point, faults that rebuild only their own cell, one model load per corner in the leakage study, and stage budgets with lines for installation and margin.
+     - The stage times that ``make check`` prints in every CI run. A stage over its budget is a row in signoff/pending. Later part for characterisation, the leakage study and faults (``plan:review-R4``).
+   * - R5
+     - medium
+     - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
+     - gmin is 1e-17 S in every leakage simulation and in ``[spice] options`` of the sign-off configuration, and each result must move by less than 1% at 1e-18 S.
+     - The gmin check of the leakage bench on every run. Later part (``plan:review-R5``).
+   * - R6
+     - medium
+     - A removal time of 0.18 ps on dlrtp_1, found with a 1 ps bisection step, lies outside the window in which signoff requires the cell to work at the value and fail 30% short of it.
+     - Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, with a fixed step cap, and reports the passing end.
+     - A characteriser test with a 0.2 ps boundary. Later part (``plan:review-R6``).
+   * - R7
+     - medium
+     - The leakage hand check compared one inverter's figure with the sum of both devices' off currents. Only one device is off in each input state, so a correct mean fails and a bench with its states swapped passes.
+     - Each input state is compared with the off current of the one device that is off in it, and the mean with the average of the two.
+     - The hand check of the leakage bench at 25 degC, where the two off currents differ by a factor of about 58. Later part (``plan:review-R7``).
+   * - R8
+     - medium
+     - dlclkrp_1 with CLK stopped low and GATE = 1 holds EN = 1. Listed as a sleep state, it would put an enabled state into the figure of merit and into the Liberty ``when`` list.
+     - The sleep states of an ICG are the opaque phase with GATE at 0 and 1 and the transparent phase with GATE at 0, and each is checked to hold EN = 0.
+     - The state check of the leakage bench. Later part (``plan:review-R8``).
+   * - R9
+     - low
+     - A generator note on the first line of a .mag makes Magic refuse the header and create an empty cell, from which GDS and LEF would be written without an error.
+     - cellgen records itself in a ``string GENERATOR`` property. magic/views.tcl exits non-zero when the .mag is missing or has no paint, and on any Tcl error.
+     - ``make test-views`` under ``make check``, which feeds an empty .mag, a missing .mag and a .mag with a foreign first line to magic/views.tcl and fails if any of them is accepted.

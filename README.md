@@ -1,0 +1,66 @@
+# ifk_ll
+
+ifk_ll is a library of low-leakage D latches and integrated clock gates for SKY130, built for the functions that sky130_fd_sc_hd does not ship. The cells sit in the kit's own rows beside sky130_fd_sc_hd cells and are tapped by the kit's sky130_fd_sc_hd__tapvpwrvgnd_1. Each cell is sized for its sleep states, the states in which it waits with its clock stopped, and is compared after extraction with the nearest kit cell.
+
+Every layout is generated from the cell's schematic by the project's own generator, `cellgen`, which writes a Magic .mag file. Magic then writes the GDS and the LEF abstract from it.
+
+## Row template
+
+| item | value |
+|---|---|
+| site | unithd, 0.46 x 2.72 um, cell width a whole number of sites |
+| rails | met1 0.48 um wide over li1 0.17 um wide, VGND at y = 0 and VPWR at y = 2.72 um |
+| n-well | x from -0.19 um to width + 0.19 um, y from 1.305 um to 2.91 um |
+| bands | full width, hvtp y 1.25 to 2.72 um, nsdm y -0.19 to 1.015 um, psdm y 1.355 to 2.91 um |
+| pins | li1, labelled in the top cell, at least two access points on the met1 track grid |
+| supplies | VPWR, VGND, VPB on the n-well and VNB on the p-well, no taps inside the cell |
+| devices | sky130_fd_pr__pfet_01v8_hvt and sky130_fd_pr__nfet_01v8, at least 0.42 um wide |
+
+## Cells
+
+| cell | function | pins |
+|---|---|---|
+| ifk_ll__dlrtp_1 | D latch, transparent while GATE is high, active-low reset | D GATE RESET_B Q |
+
+Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`) and its Verilog function (`cells/CELL/CELL.v`) under cells/. The LEF abstracts in lef/ are committed and must equal the ones that the build writes. After a change to a cell, run `make lef-update` and commit lef/.
+
+## Building
+
+    make
+    make check
+
+`make` builds the C++ tools with CMake and writes each cell's .mag, GDS and LEF under build/. `make check` also runs the unit tests, the views test and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
+
+| target | result |
+|---|---|
+| `all` | the tools and the cells |
+| `tools` | build/cmake, with build/cmake/cellgen/cellgen |
+| `unit` | the unit tests, through ctest |
+| `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
+| `test-views` | magic/views.tcl must reject an empty and a missing .mag |
+| `signoff` | `signoff run signoff/ifk_ll.toml` |
+| `check` | all of the above, in that order |
+| `lef-update` | copies build/lef/*.lef to lef/ |
+| `clean` | removes build/ |
+
+CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| CMake and g++ 12 | the C++ tools, built as C++17 |
+| Boost Graph | the router of `cellgen` |
+| Catch2 3 | unit tests, from Debian's catch2 package |
+| Magic 8.3 | GDS and LEF from the .mag, and extraction |
+| Netgen | LVS |
+| KLayout | DRC |
+| ngspice | simulation |
+| sky130A PDK | under `$PDK_ROOT` (default /opt/pdk) |
+| `signoff` | the sign-off |
+
+Magic, Netgen, KLayout, ngspice, the PDK and `signoff` come with the machine image. The other tools are Debian packages.
+
+## Sign-off
+
+`signoff run signoff/ifk_ll.toml` judges the library as built. Its last line is the verdict. Only `SIGNOFF PASS` signs the library off. `SIGNOFF OPEN` means that every item that failed has a row in signoff/pending, with its reason. Rows whose key starts with `plan:` list the cells, views, corners, benches and faults that are not built yet.
