@@ -22,6 +22,7 @@ sed -e "s|^\(\.lib .*sky130\.lib\.spice\) tt\$|\1 $process|" \
     -e "s|^\.param vdd=.*|.param vdd=$vdd|" \
     -e "s|^\.temp .*|.temp $temp|" \
     -e "s|^\.include \.\./|.include $benches/../|" \
+    -e "s|/opt/pdk/|${PDK_ROOT:-/opt/pdk}/|" \
     "$deck" > "$rundir/deck.sp"
 
 cd "$rundir"

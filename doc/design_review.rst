@@ -59,3 +59,28 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - A generator note on the first line of a .mag makes Magic refuse the header and create an empty cell, from which GDS and LEF would be written without an error.
      - cellgen records itself in a ``string GENERATOR`` property. magic/views.tcl exits non-zero when the .mag is missing or has no paint, and on any Tcl error.
      - ``make test-views`` under ``make check``, which feeds an empty .mag, a missing .mag and a .mag with a foreign first line to magic/views.tcl and fails if any of them is accepted.
+
+The views test showed that Magic 8.3.629 refuses only a first line of plain text. A first line that starts with ``#`` loads with its paint. The ``GENERATOR`` property is kept, because it leaves the header exactly as Magic writes it.
+
+Second review of the plan
+-------------------------
+
+A second review found two cases by reading the plan. Each was checked with the shortest simulation that could show it, or written into the plan where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Case
+     - Failing case
+     - Finding and rule
+     - Covered by
+   * - 1
+     - In srdlxtp_1, SLEEP_B falling while GATE is still high closes the latch, and D changing just before that edge half-writes the storage node. SLEEP_B rising just before GATE falls opens the latch for a short pulse. No constraint or bench covers either sequence.
+     - Not built yet. The retention latch will be characterised with D setup and hold to SLEEP_B falling while GATE is high, a minimum SLEEP_B high width, and SLEEP_B rising constrained against GATE falling. Its bench will enter and leave sleep as well as hold D and GATE at fixed levels.
+     - ``plan:review-second-1`` in signoff/pending.
+   * - 2
+     - dlrtp_1 closed and storing 1 gets a RESET_B low pulse slightly longer than the RESET_B-to-Q delay. Q falls, the storage loop has not flipped, and Q returns to 1 when RESET_B rises. Liberty gives no RESET_B pulse width.
+     - The sequence does not occur in this circuit. RESET_B pulls the storage node high directly and opens the foot of the feedback stage, so the least pulse that clears the latch (185 ps at tt_025C_1v80, 286 ps at ss_100C_1v60) is shorter than the RESET_B-to-Q fall delay (224 ps and 370 ps). A pulse just under the least width takes Q down to 1.33 V and 1.14 V and lets it recover, so it never crosses half the supply. Liberty still needs the limit, and the characteriser will search RESET_B low as a pulse width on dlrtp and dlrtn, with the latch closed and storing 1, and check the stored value after release.
+     - benches/dlrtp_reset_pulse.sp on the schematic, with 100 ps input ramps and a 5 fF load, run by benches/dlrtp_run.sh at both corners. The Liberty limit is ``plan:review-second-2``.
+

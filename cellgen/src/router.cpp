@@ -40,7 +40,6 @@ using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS
 struct NetTask {
     std::string name;
     std::vector<std::vector<int>> groups;  // access vertices of each terminal group
-    std::vector<int> fixed;                // elements of the pin stub
     std::vector<char> usable;
     std::vector<int> route;
 };
@@ -62,7 +61,6 @@ private:
     void find_conflicts();
     std::vector<char> usable_for(const std::string& net) const;
     void add_pins();
-    void dump() const;
     void negotiate(RouteStats& stats);
     void collect_groups(NetTask& task);
     double cost(int element, int net) const;
@@ -120,7 +118,7 @@ void Maze::build_grid() {
                 Element node;
                 node.kind = Kind::Node;
                 node.shapes.push_back({layer == 0 ? Layer::Locali : Layer::Metal1, centred(x_of(column), y_of(row), wire, wire), ""});
-                node.base = 0.01;
+                node.base = tech_.cost("node_step");
                 vertex_element_[size_t(vertex(layer, column, row))] = int(elements_.size());
                 elements_.push_back(node);
             }
@@ -240,8 +238,8 @@ void Maze::add_pins() {
                 stub.owner = port;
                 stub.shapes.push_back({Layer::Locali, centred(x, y, wire, wire).hull(centred(x, y_of(row + 2), wire, wire)), ""});
                 stub.base = unit * double(pin_dy);
-                if (side == PinSide::Left) stub.base += 20.0 * double(x) / double(layout_.width);
-                if (side == PinSide::Right) stub.base += 20.0 * double(layout_.width - x) / double(layout_.width);
+                if (side == PinSide::Left) stub.base += tech_.cost("pin_side") * double(x) / double(layout_.width);
+                if (side == PinSide::Right) stub.base += tech_.cost("pin_side") * double(layout_.width - x) / double(layout_.width);
                 int id = int(elements_.size());
                 elements_.push_back(stub);
                 boost::add_edge(size_t(vertex(0, column, row + 1)), size_t(sink), EdgeData{id}, graph_);
@@ -409,10 +407,6 @@ void Maze::route_net(int net) {
         if (at != list.end()) list.erase(at);
     }
     task.route.clear();
-    for (int element : task.fixed) {
-        task.route.push_back(element);
-        occupants_[size_t(element)].push_back(net);
-    }
     if (task.groups.size() < 2) return;
 
     std::vector<int> tree = task.groups[0];
@@ -420,24 +414,6 @@ void Maze::route_net(int net) {
     while (!pending.empty()) {
         size_t reached = 0;
         if (!connect(net, tree, pending, reached)) {
-            if (std::getenv("CELLGEN_DEBUG")) {
-                for (int layer = 0; layer < 2; ++layer) {
-                    std::fprintf(stderr, "layer %d usable for %s (T tree, P pending)\n", layer, task.name.c_str());
-                    for (int row = rows_ - 1; row >= 0; --row) {
-                        std::fprintf(stderr, "%5.2f ", tech_.to_um(y_of(row)));
-                        for (int column = 0; column < columns_; ++column) {
-                            int v = vertex(layer, column, row);
-                            char c = task.usable[size_t(vertex_element_[size_t(v)])] ? '.' : '#';
-                            if (!occupants_[size_t(vertex_element_[size_t(v)])].empty()) c = 'o';
-                            if (std::find(tree.begin(), tree.end(), v) != tree.end()) c = 'T';
-                            for (const auto& group : pending)
-                                if (std::find(group.begin(), group.end(), v) != group.end()) c = 'P';
-                            std::fputc(c, stderr);
-                        }
-                        std::fputc('\n', stderr);
-                    }
-                }
-            }
             throw GenError("CG-050", circuit_.cell + ": net " + task.name + " cannot be routed within " +
                                          std::to_string(layout_.width / tech_.rule("site_width")) + " sites (" +
                                          tech_.source("li_spacing") + ", " + tech_.source("met1_spacing") + ")");
@@ -588,31 +564,6 @@ std::optional<Shape> Maze::patch() {
     return std::nullopt;
 }
 
-void Maze::dump() const {
-        for (size_t n = 0; n < tasks_.size(); ++n) std::fprintf(stderr, "%c=%s ", char('a' + n), tasks_[n].name.c_str());
-    std::fputc('\n', stderr);
-    for (int layer = 0; layer < 2; ++layer) {
-        for (int row = rows_ - 1; row >= 0; --row) {
-            std::fprintf(stderr, "%d %5.2f ", layer, tech_.to_um(y_of(row)));
-            for (int column = 0; column < columns_; ++column) {
-                int v = vertex(layer, column, row);
-                const auto& here = occupants_[size_t(vertex_element_[size_t(v)])];
-                char c = '.';
-                std::set<int> nets(here.begin(), here.end());
-                if (nets.size() == 1) c = char('a' + *nets.begin());
-                if (nets.size() > 1) c = '*';
-                if (layer == 0) {
-                    for (const auto& shape : layout_.shapes)
-                        if (shape.layer == Layer::Locali && nets.empty() &&
-                            shape.rect.overlaps(elements_[size_t(vertex_element_[size_t(v)])].shapes[0].rect)) c = '=';
-                }
-                std::fputc(c, stderr);
-            }
-            std::fputc('\n', stderr);
-        }
-    }
-}
-
 void Maze::negotiate(RouteStats& stats) {
     present_ = tech_.cost("present_start");
     int limit = int(tech_.cost("iterations"));
@@ -624,20 +575,6 @@ void Maze::negotiate(RouteStats& stats) {
         if (clashes.empty()) break;
         for (const auto& [element, net] : clashes) history_[size_t(element)] += tech_.cost("history_step");
         present_ *= tech_.cost("present_growth");
-    }
-    if (!clashes.empty() && std::getenv("CELLGEN_DEBUG")) {
-        dump();
-        for (const auto& [element, net] : clashes) {
-            const Element& e = elements_[size_t(element)];
-            std::string who;
-            for (int n : occupants_[size_t(element)]) who += tasks_[size_t(n)].name + " ";
-            std::string near;
-            for (int f : e.conflicts)
-                for (int n : occupants_[size_t(f)]) near += tasks_[size_t(n)].name + " ";
-            const Rect& r = e.shapes[e.kind == Kind::Via ? 1 : 0].rect;
-            std::fprintf(stderr, "clash kind=%d layer=%s at %.3f %.3f: %s| near %s\n", int(e.kind), magic_name(e.shapes[0].layer),
-                         tech_.to_um((r.x0 + r.x1) / 2), tech_.to_um((r.y0 + r.y1) / 2), who.c_str(), near.c_str());
-        }
     }
     if (!clashes.empty()) {
         std::set<std::string> names;
@@ -706,9 +643,6 @@ RouteStats Maze::run() {
                                          tech_.source(gap->layer == Layer::Locali ? "li_spacing" : "met1_spacing") + " at (" +
                                          std::to_string(tech_.to_um(gap->rect.x0)) + ", " + std::to_string(tech_.to_um(gap->rect.y0)) +
                                          ") um that cannot be closed after " + std::to_string(attempts) + " attempts");
-        if (std::getenv("CELLGEN_DEBUG"))
-            std::fprintf(stderr, "keep %s out of %s %.3f %.3f %.3f %.3f\n", gap->net.c_str(), magic_name(gap->layer), tech_.to_um(gap->rect.x0),
-                         tech_.to_um(gap->rect.y0), tech_.to_um(gap->rect.x1), tech_.to_um(gap->rect.y1));
         keepouts_.push_back(*gap);
     }
 
@@ -719,10 +653,6 @@ RouteStats Maze::run() {
         for (size_t b = a + 1; b < layout_.shapes.size(); ++b) {
             const Shape& sb = layout_.shapes[b];
             if (sb.layer != sa.layer || sb.net.empty() || sb.net == sa.net) continue;
-            if (too_close(sa.rect, sb.rect, spacing(sa.layer)) && std::getenv("CELLGEN_DEBUG"))
-                std::fprintf(stderr, "close %s %.3f %.3f %.3f %.3f / %s %.3f %.3f %.3f %.3f\n", sa.net.c_str(), tech_.to_um(sa.rect.x0),
-                             tech_.to_um(sa.rect.y0), tech_.to_um(sa.rect.x1), tech_.to_um(sa.rect.y1), sb.net.c_str(),
-                             tech_.to_um(sb.rect.x0), tech_.to_um(sb.rect.y0), tech_.to_um(sb.rect.x1), tech_.to_um(sb.rect.y1));
             if (too_close(sa.rect, sb.rect, spacing(sa.layer)))
                 throw GenError("CG-053", circuit_.cell + ": nets " + sa.net + " and " + sb.net + " come too close at (" +
                                              std::to_string(tech_.to_um(sa.rect.x0)) + ", " + std::to_string(tech_.to_um(sa.rect.y0)) +

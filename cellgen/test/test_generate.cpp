@@ -2,6 +2,9 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cctype>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <cmath>
 #include <set>
 #include <stdexcept>
@@ -250,8 +253,16 @@ TEST_CASE("gate of 0.25 um is outside the rule table and fails with CG-015", "[l
 }
 
 TEST_CASE("gate of 0.25 um in a rule table leaves no room for contacts and fails with CG-031", "[limits]") {
+    // the project's table with 0.25 um added to both devices
+    std::ifstream in(CELLGEN_TECH);
+    std::ostringstream table;
+    for (std::string line; std::getline(in, line);)
+        table << line << (line.rfind("device ", 0) == 0 ? " 0.25" : "") << "\n";
+    std::filesystem::path path = std::filesystem::temp_directory_path() / "cellgen_long_gate.tech";
+    std::ofstream(path) << table.str();
+
     cellgen::Request wide = request("case_l025", "limits.spice");
-    wide.tech = CELLGEN_CASES "/long_gate.tech";
+    wide.tech = path.string();
     cellgen::GenError error = failure(wide);
     CHECK(error.id() == "CG-031");
     CHECK_THAT(error.what(), ContainsSubstring("licon.11"));
