@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "words.hpp"
 #include "netlist/spice.hpp"
 
 namespace cellgen {
@@ -125,11 +126,7 @@ LayoutSpec read_layout_spec(const std::string& path, const std::string& cell) {
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
-        auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
+        std::vector<std::string> tokens = words_of(line);
         if (tokens.empty()) continue;
 
         std::string where = cell + ": layout file " + path + ":" + std::to_string(number);

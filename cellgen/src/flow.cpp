@@ -44,7 +44,7 @@ Result generate(const Request& request, std::ostream* log) {
 
     // Without a width in the layout file, a cell that will not route is tried
     // again a site wider, a fixed number of times.
-    static const std::set<std::string> crowded{"CG-041", "CG-050", "CG-051", "CG-054", "CG-055"};
+    static const std::set<std::string> crowded{"CG-041", "CG-050", "CG-051", "CG-055"};
     int widen = spec.sites > 0 ? 0 : int(tech.cost("widen_sites"));
     for (int extra = 0;; ++extra) {
         try {

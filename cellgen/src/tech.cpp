@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "words.hpp"
 
 namespace cellgen {
 
@@ -32,11 +33,7 @@ Tech Tech::load(const std::string& path) {
     int number_of_line = 0;
     while (std::getline(in, line)) {
         ++number_of_line;
-        auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
+        std::vector<std::string> tokens = words_of(line);
         if (tokens.empty()) continue;
 
         std::string where = path + ":" + std::to_string(number_of_line);

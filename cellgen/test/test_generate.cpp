@@ -93,7 +93,7 @@ void check_one_site_short(const std::string& cell, const std::string& schematic,
     REQUIRE(cellgen::read_layout_spec(narrowed.layout, cell).sites == routed - 1);
     cellgen::GenError error = failure(narrowed);
     INFO(error.what());
-    CHECK(std::set<std::string>{"CG-050", "CG-051", "CG-054", "CG-055"}.count(error.id()) == 1);
+    CHECK(std::set<std::string>{"CG-050", "CG-051", "CG-055"}.count(error.id()) == 1);
     CHECK(names_a_net(error.what(), circuit));
     CHECK(names_a_routing_rule(error.what()));
 }

@@ -24,6 +24,8 @@ Every layout is generated from the cell's schematic by the project's own generat
 
 Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`) and its Verilog function (`cells/CELL/CELL.v`) under cells/. The LEF abstracts in lef/ are committed and must equal the ones that the build writes. After a change to a cell, run `make lef-update` and commit lef/.
 
+The cells' figures, with their size against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, and the generator is described in doc/cellgen.rst.
+
 ## Building
 
     make
