@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the library was reviewed before the first cell was drawn. The review looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each finding of the design review of the architecture is listed here with its fix and the test or run that covers it, under the same identifiers (R1 to R9).
+The design review of the architecture looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each of its findings is listed here under its own identifier (R1 to R9), with its fix and the test or run that covers it.
 
 Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells, which are not built yet. Their tests are listed as ``plan:review-R2`` to ``plan:review-R8`` in signoff/pending and move into this table as they are written.
 
