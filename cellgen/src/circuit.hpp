@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <map>
 #include <string>
 #include <vector>
@@ -28,6 +29,10 @@ struct Circuit {
     std::string supply_low = "VGND";
 
     bool is_supply(const std::string& net) const { return net == supply_high || net == supply_low; }
+    bool is_body(const std::string& net) const { return net == "VPB" || net == "VNB"; }
+    bool is_signal_port(const std::string& net) const {
+        return !is_supply(net) && !is_body(net) && std::find(ports.begin(), ports.end(), net) != ports.end();
+    }
 };
 
 enum class PinSide { Any, Left, Right };

@@ -1,6 +1,5 @@
 #include "flow.hpp"
 
-#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <set>
@@ -18,8 +17,7 @@ Result generate(const Request& request, std::ostream* log) {
     Circuit circuit = read_circuit(request.schematic, request.cell, tech);
     LayoutSpec spec = read_layout_spec(request.layout, request.cell);
     for (const auto& [net, side] : spec.pins)
-        if (std::find(circuit.ports.begin(), circuit.ports.end(), net) == circuit.ports.end() || circuit.is_supply(net) ||
-            net == "VPB" || net == "VNB")
+        if (!circuit.is_signal_port(net))
             throw GenError("CG-022", request.cell + ": layout file " + request.layout + " places a pin for " + net +
                                          ", which is no signal port of the schematic");
 

@@ -214,7 +214,7 @@ void Maze::add_pins() {
     double unit = tech_.cost("li1_step") / double(tech_.grid("row_pitch"));
 
     for (const auto& port : circuit_.ports) {
-        if (circuit_.is_supply(port) || port == "VPB" || port == "VNB") continue;
+        if (!circuit_.is_signal_port(port)) continue;
         PinSide side = PinSide::Any;
         auto found = spec_.pins.find(port);
         if (found != spec_.pins.end()) side = found->second;
@@ -595,26 +595,16 @@ RouteStats Maze::run() {
     build_grid();
     add_pins();
     find_conflicts();
-    occupants_.assign(elements_.size(), {});
-    history_.assign(elements_.size(), 0.0);
 
     std::set<std::string> nets;
     for (const auto& terminal : layout_.terminals) nets.insert(terminal.net);
     for (const auto& port : circuit_.ports)
-        if (!circuit_.is_supply(port) && port != "VPB" && port != "VNB") nets.insert(port);
+        if (circuit_.is_signal_port(port)) nets.insert(port);
     for (const auto& net : nets) {
         NetTask task;
         task.name = net;
         tasks_.push_back(task);
     }
-    for (auto& task : tasks_) {
-        task.usable = usable_for(task.name);
-        collect_groups(task);
-    }
-    std::stable_sort(tasks_.begin(), tasks_.end(), [](const NetTask& a, const NetTask& b) {
-        if (a.groups.size() != b.groups.size()) return a.groups.size() > b.groups.size();
-        return a.name < b.name;
-    });
 
     // A gap that a net leaves and cannot close is kept out of that net's reach
     // in the next attempt, a fixed number of times.
@@ -633,6 +623,13 @@ RouteStats Maze::run() {
             task.usable = usable_for(task.name);
             collect_groups(task);
         }
+
+        // net order: most terminal groups first, then by name
+        if (attempt == 0)
+            std::stable_sort(tasks_.begin(), tasks_.end(), [](const NetTask& a, const NetTask& b) {
+                if (a.groups.size() != b.groups.size()) return a.groups.size() > b.groups.size();
+                return a.name < b.name;
+            });
         stats = RouteStats();
         negotiate(stats);
         emit(stats);

@@ -311,6 +311,15 @@ TEST_CASE("folding that leaves fingers under difftap.2 fails", "[limits]") {
 
 // layout file checks
 
+TEST_CASE("pin line for a net that is no signal port fails with CG-022", "[layout]") {
+    for (const char* layout : {"pin_internal.layout", "pin_supply.layout"}) {
+        cellgen::GenError error = failure(request("case_nand2", "nand2.spice", layout));
+        INFO(error.what());
+        CHECK(error.id() == "CG-022");
+    }
+    CHECK(cellgen::generate(request("case_nand2", "nand2.spice", "nand2_order_ab.layout")).placement.columns.size() == 2);
+}
+
 TEST_CASE("malformed layout file fails with CG-021 naming the file and line", "[layout]") {
     for (const char* layout : {"bad_sites.layout", "bad_pin.layout", "stray_word.layout"}) {
         cellgen::GenError error = failure(request("case_nand2", "nand2.spice", layout));
