@@ -7,13 +7,19 @@ CELLS := ifk_ll__dlrtp_1
 
 CMAKE_BUILD := build/cmake
 CELLGEN := $(CMAKE_BUILD)/cellgen/cellgen
+CELLCHAR := $(CMAKE_BUILD)/cellchar/cellchar
 TECH_FILES := $(wildcard cellgen/tech/*.tech)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF_CONFIG := signoff/ifk_ll.toml
+LIMITS := signoff/ifk_ll.limits.toml
+CORNERS := tt_025C_1v80 ss_100C_1v60
 
 MAGS := $(CELLS:%=build/mag/%.mag)
 GDSS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/ifk_ll__%.lib)
+VERILOG := build/verilog/ifk_ll.v
 
 # cells/CELL/CELL.spice needs the stem twice in one prerequisite
 .SECONDEXPANSION:
@@ -22,17 +28,19 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells test-views signoff check lef-update clean FORCE
+.PHONY: all tools unit cells extract lib test-views signoff check lef-update lib-update clean FORCE
 
-all: tools cells
+all: tools cells lib
 
 # tools
-$(CMAKE_BUILD)/CMakeCache.txt:
+$(CMAKE_BUILD)/Makefile:
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 
 # cmake decides what to rebuild, so make only sees the binary's new time stamp
-$(CELLGEN): $(CMAKE_BUILD)/CMakeCache.txt FORCE
+$(CELLGEN): $(CMAKE_BUILD)/Makefile FORCE
 	cmake --build $(CMAKE_BUILD) -j$(NPROC)
+
+$(CELLCHAR): $(CELLGEN)
 
 tools: $(CELLGEN)
 
@@ -60,6 +68,27 @@ lef-update: cells
 	mkdir -p lef
 	cp $(LEFS) lef/
 
+# extraction and characterisation
+extract: $(EXTRACTED)
+
+# signoff extract writes the netlist that its own checks simulate, so the tables come from that netlist
+build/extracted/%.spice: build/gds/%.gds $(SIGNOFF_CONFIG)
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+lib: $(LIBS) $(VERILOG)
+
+# every corner of every cell in one run, so that the pool of workers shares the cores
+$(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char) $(CELLCHAR) $(LIMITS)
+	$(CELLCHAR) liberty --limits $(LIMITS) --out build/lib -j $(NPROC) $(CELLS)
+
+$(VERILOG): build/lib/ifk_ll__tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CELLCHAR)
+	$(CELLCHAR) verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out $@ $(CELLS)
+
+lib-update: lib
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
 # tests
 test-views:
 	bash tests/views_empty.sh
@@ -71,6 +100,7 @@ check:
 	@$(call stage,tools,$(MAKE) --no-print-directory tools)
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,cells,$(MAKE) --no-print-directory cells)
+	@$(call stage,characterisation,$(MAKE) --no-print-directory lib)
 	@$(call stage,test-views,$(MAKE) --no-print-directory test-views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff); result=$$?; \
 		echo "signoff/pending:"; cat signoff/pending; exit $$result

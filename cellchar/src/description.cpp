@@ -1,0 +1,396 @@
+#include "description.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "error.hpp"
+
+namespace cellchar {
+
+namespace {
+
+std::vector<std::string> words_of(std::string line)
+{
+    auto hash = line.find('#');
+    if (hash != std::string::npos)
+        line.erase(hash);
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+class LineReader {
+public:
+    LineReader(std::string cell, std::string file, int line, std::vector<std::string> words)
+        : cell_(std::move(cell)), file_(std::move(file)), line_(line), words_(std::move(words)) {}
+
+    [[noreturn]] void fail(const std::string& id, const std::string& what) const
+    {
+        throw CharError(id, cell_ + ": " + file_ + ":" + std::to_string(line_) + ": " + what);
+    }
+
+    bool done() const { return next_ >= words_.size(); }
+    int line() const { return line_; }
+
+    std::string word(const char* what)
+    {
+        if (done())
+            fail("CC-002", std::string("missing ") + what + " in '" + joined() + "'");
+        return words_[next_++];
+    }
+
+    Edge edge()
+    {
+        std::string text = word("edge");
+        if (text == "rise")
+            return Edge::rise;
+        if (text == "fall")
+            return Edge::fall;
+        fail("CC-003", "edge must be rise or fall, not '" + text + "'");
+    }
+
+    Expect expect()
+    {
+        std::string text = word("expected output behaviour");
+        if (text == "rise")
+            return Expect::rise;
+        if (text == "fall")
+            return Expect::fall;
+        if (text == "keep")
+            return Expect::keep;
+        fail("CC-004", "expected output behaviour must be rise, fall or keep, not '" + text + "'");
+    }
+
+    void colon()
+    {
+        std::string text = word("':'");
+        if (text != ":")
+            fail("CC-005", "expected ':' before the steps, found '" + text + "'");
+    }
+
+    Assignment assignment(const std::string& text) const
+    {
+        auto equals = text.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 2 != text.size()
+            || (text.back() != '0' && text.back() != '1'))
+            fail("CC-006", "'" + text + "' is not PIN=0 or PIN=1");
+        return {text.substr(0, equals), text.back() - '0'};
+    }
+
+    std::vector<Step> steps()
+    {
+        std::vector<Step> steps(1);
+        while (!done()) {
+            std::string text = words_[next_++];
+            if (text == ";") {
+                if (steps.back().empty())
+                    fail("CC-007", "empty step");
+                steps.emplace_back();
+            } else if (text == "|") {
+                --next_;
+                break;
+            } else {
+                steps.back().push_back(assignment(text));
+            }
+        }
+        if (steps.back().empty())
+            fail("CC-007", "empty step");
+        return steps;
+    }
+
+    std::string joined() const
+    {
+        std::string text;
+        for (const auto& word : words_)
+            text += (text.empty() ? "" : " ") + word;
+        return text;
+    }
+
+private:
+    std::string cell_;
+    std::string file_;
+    int line_;
+    std::vector<std::string> words_;
+    std::size_t next_ = 1;
+};
+
+const std::set<std::string> kConstraintTypes = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling"};
+
+const std::set<std::string> kDelayTypes = {"combinational", "rising_edge", "falling_edge", "clear", "preset"};
+
+const std::set<std::string> kSenses = {"positive_unate", "negative_unate", "non_unate"};
+
+}  // namespace
+
+bool is_supply(const std::string& port)
+{
+    return port == "VPWR" || port == "VGND" || port == "VPB" || port == "VNB";
+}
+
+const char* edge_name(Edge edge)
+{
+    return edge == Edge::rise ? "rise" : "fall";
+}
+
+const char* expect_name(Expect expect)
+{
+    switch (expect) {
+    case Expect::rise:
+        return "rise";
+    case Expect::fall:
+        return "fall";
+    default:
+        return "keep";
+    }
+}
+
+bool Description::is_output(const std::string& pin) const
+{
+    return std::any_of(functions.begin(), functions.end(), [&](const auto& entry) { return entry.first == pin; });
+}
+
+bool Description::is_clock(const std::string& pin) const
+{
+    return std::find(clocks.begin(), clocks.end(), pin) != clocks.end();
+}
+
+Description parse_description(const std::string& text, const std::string& cell, const std::string& file)
+{
+    Description description;
+    description.cell = cell;
+    description.file = file;
+
+    std::istringstream stream(text);
+    std::string raw;
+    int number = 0;
+    while (std::getline(stream, raw)) {
+        ++number;
+        auto words = words_of(raw);
+        if (words.empty())
+            continue;
+        LineReader line(cell, file, number, words);
+        const std::string& keyword = words[0];
+
+        if (keyword == "kit") {
+            description.kit_cell = line.word("kit cell");
+        } else if (keyword == "latch") {
+            while (!line.done())
+                description.latch.push_back(line.word("latch word"));
+            if (description.latch.size() < 4 || description.latch.size() % 2 != 0)
+                line.fail("CC-008", "latch needs two names and key value pairs");
+        } else if (keyword == "clock") {
+            while (!line.done())
+                description.clocks.push_back(line.word("clock pin"));
+        } else if (keyword == "function") {
+            std::string pin = line.word("output pin");
+            description.functions.emplace_back(pin, line.word("function"));
+        } else if (keyword == "delay") {
+            DelayArc arc;
+            arc.line = number;
+            arc.output = line.word("output pin");
+            arc.output_edge = line.edge();
+            arc.related = line.word("related pin");
+            arc.related_edge = line.edge();
+            arc.timing_type = line.word("timing type");
+            if (!kDelayTypes.count(arc.timing_type))
+                line.fail("CC-009", "unknown delay timing type '" + arc.timing_type + "'");
+            arc.timing_sense = line.word("timing sense");
+            if (!kSenses.count(arc.timing_sense))
+                line.fail("CC-009", "unknown timing sense '" + arc.timing_sense + "'");
+            line.colon();
+            arc.steps = line.steps();
+            description.delays.push_back(std::move(arc));
+        } else if (keyword == "constraint") {
+            Constraint constraint;
+            constraint.line = number;
+            constraint.timing_type = line.word("timing type");
+            if (!kConstraintTypes.count(constraint.timing_type))
+                line.fail("CC-009", "unknown constraint timing type '" + constraint.timing_type + "'");
+            constraint.pin = line.word("constrained pin");
+            constraint.pin_edge = line.edge();
+            constraint.related = line.word("related pin");
+            constraint.related_edge = line.edge();
+            constraint.output = line.word("output pin");
+            constraint.expect = line.expect();
+            line.colon();
+            constraint.steps = line.steps();
+            description.constraints.push_back(std::move(constraint));
+        } else if (keyword == "pulse") {
+            Pulse pulse;
+            pulse.line = number;
+            pulse.pin = line.word("pulsed pin");
+            pulse.first_edge = line.edge();
+            pulse.output = line.word("output pin");
+            pulse.expect = line.expect();
+            if (pulse.expect == Expect::keep)
+                line.fail("CC-004", "a pulse must make its output rise or fall");
+            line.colon();
+            pulse.steps = line.steps();
+            description.pulses.push_back(std::move(pulse));
+        } else if (keyword == "capacitance") {
+            CapacitanceState state;
+            state.line = number;
+            state.pin = line.word("pin");
+            line.colon();
+            state.steps = line.steps();
+            description.capacitances.push_back(std::move(state));
+        } else if (keyword == "leakage") {
+            LeakageState state;
+            state.line = number;
+            state.when = line.word("when condition");
+            line.colon();
+            auto steps = line.steps();
+            if (steps.size() != 1)
+                line.fail("CC-010", "a leakage state has one step of input levels");
+            state.inputs = steps[0];
+            if (line.done() || line.word("'|'") != "|")
+                line.fail("CC-010", "a leakage state needs '|' and the levels of its storage nodes");
+            while (!line.done()) {
+                Assignment node = line.assignment(line.word("node level"));
+                state.nodes.emplace_back(node.pin, node.level);
+            }
+            description.leakages.push_back(std::move(state));
+        } else {
+            line.fail("CC-001", "unknown keyword '" + keyword + "'");
+        }
+        if (!line.done())
+            line.fail("CC-002", "unexpected words at the end of '" + line.joined() + "'");
+    }
+
+    if (description.kit_cell.empty())
+        throw CharError("CC-011", cell + ": " + file + ": no kit line naming the nearest kit cell");
+    if (description.functions.empty())
+        throw CharError("CC-011", cell + ": " + file + ": no function line for an output");
+    if (description.leakages.empty())
+        throw CharError("CC-011", cell + ": " + file + ": no leakage state");
+    return description;
+}
+
+Description read_description(const std::string& path, const std::string& cell)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw CharError("CC-012", cell + ": cannot read the timing description " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_description(text.str(), cell, path);
+}
+
+namespace {
+
+[[noreturn]] void fail_at(const Description& description, int line, const std::string& id, const std::string& what)
+{
+    throw CharError(id, description.cell + ": " + description.file + ":" + std::to_string(line) + ": " + what);
+}
+
+// replays the steps, checking that the first sets every input and the rest are edges
+std::map<std::string, int> replay(const Description& description, const std::vector<Step>& steps, int line)
+{
+    std::map<std::string, int> levels;
+    for (std::size_t index = 0; index < steps.size(); ++index) {
+        std::set<std::string> seen;
+        for (const auto& assignment : steps[index]) {
+            if (std::find(description.inputs.begin(), description.inputs.end(), assignment.pin)
+                == description.inputs.end())
+                fail_at(description, line, "CC-020", "'" + assignment.pin + "' is not an input of the cell");
+            if (!seen.insert(assignment.pin).second)
+                fail_at(description, line, "CC-021", "'" + assignment.pin + "' is set twice in one step");
+            if (index > 0 && levels.at(assignment.pin) == assignment.level)
+                fail_at(description, line, "CC-022",
+                        "'" + assignment.pin + "=" + std::to_string(assignment.level) + "' in step "
+                            + std::to_string(index + 1) + " is no edge");
+            levels[assignment.pin] = assignment.level;
+        }
+        if (index == 0 && levels.size() != description.inputs.size())
+            fail_at(description, line, "CC-023", "the first step must set every input");
+    }
+    return levels;
+}
+
+void require_output(const Description& description, const std::string& pin, int line)
+{
+    if (!description.is_output(pin))
+        fail_at(description, line, "CC-024", "'" + pin + "' is not an output with a function line");
+}
+
+int before(Edge edge)
+{
+    return edge == Edge::rise ? 0 : 1;
+}
+
+}  // namespace
+
+void bind(Description& description, const std::vector<std::string>& ports)
+{
+    description.ports = ports;
+    description.inputs.clear();
+    for (const auto& port : ports)
+        if (!is_supply(port) && !description.is_output(port))
+            description.inputs.push_back(port);
+    for (const auto& [pin, function] : description.functions)
+        if (std::find(ports.begin(), ports.end(), pin) == ports.end())
+            throw CharError("CC-024", description.cell + ": output '" + pin + "' is not a port of the netlist");
+    for (const auto& clock : description.clocks)
+        if (std::find(description.inputs.begin(), description.inputs.end(), clock) == description.inputs.end())
+            throw CharError("CC-020", description.cell + ": clock '" + clock + "' is not an input of the cell");
+
+    for (const auto& arc : description.delays) {
+        require_output(description, arc.output, arc.line);
+        if (arc.steps.size() < 2)
+            fail_at(description, arc.line, "CC-025", "a delay needs a first step and the measured edge");
+        std::vector<Step> setup(arc.steps.begin(), arc.steps.end() - 1);
+        auto levels = replay(description, setup, arc.line);
+        const Step& last = arc.steps.back();
+        if (last.size() != 1 || last[0].pin != arc.related || last[0].level != 1 - before(arc.related_edge))
+            fail_at(description, arc.line, "CC-025",
+                    "the last step must be the one edge " + arc.related + "=" + std::to_string(1 - before(arc.related_edge)));
+        if (levels.at(arc.related) != before(arc.related_edge))
+            fail_at(description, arc.line, "CC-025", "the measured edge of " + arc.related + " is no edge");
+    }
+
+    for (const auto& constraint : description.constraints) {
+        require_output(description, constraint.output, constraint.line);
+        auto levels = replay(description, constraint.steps, constraint.line);
+        if (constraint.pin == constraint.related)
+            fail_at(description, constraint.line, "CC-026", "a constraint needs two pins");
+        for (auto [pin, edge] : {std::pair{constraint.pin, constraint.pin_edge},
+                                 std::pair{constraint.related, constraint.related_edge}})
+            if (levels.at(pin) != before(edge))
+                fail_at(description, constraint.line, "CC-026",
+                        pin + " must be " + std::to_string(before(edge)) + " before its " + edge_name(edge));
+    }
+
+    for (const auto& pulse : description.pulses) {
+        require_output(description, pulse.output, pulse.line);
+        auto levels = replay(description, pulse.steps, pulse.line);
+        if (levels.at(pulse.pin) != before(pulse.first_edge))
+            fail_at(description, pulse.line, "CC-027",
+                    pulse.pin + " must be " + std::to_string(before(pulse.first_edge)) + " before the pulse");
+    }
+
+    for (const auto& state : description.capacitances) {
+        auto levels = replay(description, state.steps, state.line);
+        if (levels.count(state.pin) == 0 || levels.at(state.pin) != 0)
+            fail_at(description, state.line, "CC-028", state.pin + " must be 0 before its capacitance is measured");
+    }
+
+    for (const auto& state : description.leakages) {
+        replay(description, {state.inputs}, state.line);
+        if (state.nodes.empty())
+            fail_at(description, state.line, "CC-029", "a leakage state needs the levels of its storage nodes");
+        const auto& first = description.leakages.front().nodes;
+        bool same = state.nodes.size() == first.size();
+        for (std::size_t k = 0; same && k < first.size(); ++k)
+            same = state.nodes[k].first == first[k].first;
+        if (!same)
+            fail_at(description, state.line, "CC-029", "every leakage state must name the same nodes in one order");
+    }
+}
+
+}  // namespace cellchar

@@ -1,0 +1,97 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace cellchar {
+
+enum class Edge { rise, fall };
+
+// what an output must do in a constraint or pulse trial
+enum class Expect { rise, fall, keep };
+
+struct Assignment {
+    std::string pin;
+    int level = 0;
+};
+
+// the first step sets every input, each later one changes some of them
+using Step = std::vector<Assignment>;
+
+struct DelayArc {
+    std::string output;
+    Edge output_edge = Edge::rise;
+    std::string related;
+    Edge related_edge = Edge::rise;
+    std::string timing_type;
+    std::string timing_sense;
+    std::vector<Step> steps;  // the last step is the measured edge
+    int line = 0;
+};
+
+struct Constraint {
+    std::string timing_type;  // setup_falling, hold_falling, recovery_falling, removal_falling, ...
+    std::string pin;
+    Edge pin_edge = Edge::rise;
+    std::string related;
+    Edge related_edge = Edge::fall;
+    std::string output;
+    Expect expect = Expect::keep;
+    std::vector<Step> steps;  // the state before both edges
+    int line = 0;
+};
+
+struct Pulse {
+    std::string pin;
+    Edge first_edge = Edge::rise;  // rise: a high pulse
+    std::string output;
+    Expect expect = Expect::keep;
+    std::vector<Step> steps;
+    int line = 0;
+};
+
+struct CapacitanceState {
+    std::string pin;
+    std::vector<Step> steps;  // the pin must be low after them
+    int line = 0;
+};
+
+struct LeakageState {
+    std::string when;
+    Step inputs;
+    std::vector<std::pair<std::string, int>> nodes;  // nodesets, and the levels the state check wants
+    int line = 0;
+};
+
+struct Description {
+    std::string cell;
+    std::string file;
+    std::string kit_cell;                                // nearest kit cell, whose index values are used
+    std::vector<std::string> latch;                      // Liberty latch group: two names, then key value pairs
+    std::vector<std::string> clocks;
+    std::vector<std::pair<std::string, std::string>> functions;  // output pin and its Liberty function
+    std::vector<std::string> inputs;                     // signal inputs in port order, set by bind()
+    std::vector<std::string> ports;                      // every port in the netlist's order, set by bind()
+    std::vector<DelayArc> delays;
+    std::vector<Constraint> constraints;
+    std::vector<Pulse> pulses;
+    std::vector<CapacitanceState> capacitances;
+    std::vector<LeakageState> leakages;
+
+    bool is_output(const std::string& pin) const;
+    bool is_clock(const std::string& pin) const;
+};
+
+bool is_supply(const std::string& port);
+const char* edge_name(Edge edge);
+const char* expect_name(Expect expect);
+
+Description read_description(const std::string& path, const std::string& cell);
+Description parse_description(const std::string& text, const std::string& cell, const std::string& file = "<string>");
+
+// checks the description against the netlist's ports and fills inputs and ports
+void bind(Description& description, const std::vector<std::string>& ports);
+
+}  // namespace cellchar

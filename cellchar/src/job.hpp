@@ -1,0 +1,120 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "corner.hpp"
+#include "description.hpp"
+
+namespace cellchar {
+
+// index values in Liberty units (ns, pF), taken from the nearest kit cell
+struct Grids {
+    std::vector<double> transition;              // delay tables, index_1
+    std::vector<double> load;                    // delay tables, index_2
+    std::vector<double> related_transition;      // constraint tables, index_1
+    std::vector<double> constrained_transition;  // constraint tables, index_2
+    std::vector<double> pulse_transition;        // pulse width tables, index_1
+    std::vector<double> power_transition;        // input pin power tables, index_1
+};
+
+// stimulus timing; times in seconds, loads in farads
+struct Timing {
+    double preamble_ramp = 50e-12;   // full-swing ramp of every edge before the one measured
+    double step_base = 2e-9;         // settling time of a step with no load
+    double step_per_farad = 5e4;     // and its growth with the load (50 ns/pF)
+    double max_step_base = 10e-12;   // largest time step at no load
+    double max_step_per_farad = 1e3; // and its growth with the load (1 ns/pF)
+    double bracket = 64e-12;         // first bracket of a constraint search
+    int widen_limit = 8;             // times a bracket may double on either side
+    int bisect_limit = 16;           // bisection steps after bracketing
+    double stop_fraction = 0.05;     // a search ends below this share of the value
+    double stop_floor = 0.05e-12;    // or below this width, whichever is larger
+    double delay_margin = 1.10;      // an expected edge may be this much later than nominal
+    double rail_margin = 0.10;       // an output with no edge stays this close to its rail
+    double relaxed = 2e-9;           // constraint and pulse values far from the boundary
+    double gmin = 1e-17;
+    double gmin_check = 1e-18;
+    double gmin_tolerance = 0.01;
+};
+
+struct Job {
+    Description description;
+    Corner corner;
+    Grids grids;
+    Timing timing;
+    std::string netlist;  // the extracted netlist, absolute path
+    std::string models;   // sky130.lib.spice, absolute path
+    std::string folder;   // build/char/CORNER/CELL
+};
+
+// one ngspice deck that runs every measurement of a cell at a corner in its control block
+std::string write_deck(const Job& job);
+
+// the largest number of transients the deck can run, from its fixed loop counts
+int transient_limit(const Job& job);
+
+struct Table {
+    std::vector<double> index_1;
+    std::vector<double> index_2;
+    std::vector<std::vector<double>> values;  // [index_1][index_2]; one row for one-index tables
+};
+
+struct DelayTables {
+    std::string output;
+    Edge output_edge = Edge::rise;
+    std::string related;
+    std::string timing_type;
+    std::string timing_sense;
+    Table delay;   // ns, the slowest side state at each point
+    Table slew;    // ns, the slowest side state at each point
+    Table energy;  // pJ, mean over side states
+};
+
+struct ConstraintTable {
+    std::string pin;
+    Edge pin_edge = Edge::rise;
+    std::string related;
+    std::string timing_type;
+    Table value;  // ns, the greatest over the lines of one key
+};
+
+struct PulseTable {
+    std::string pin;
+    Edge first_edge = Edge::rise;
+    std::string output;
+    Table value;  // ns
+};
+
+struct PinFigures {
+    double rise_capacitance = 0;  // pF
+    double fall_capacitance = 0;
+    Table rise_energy;            // pJ over power_transition
+    Table fall_energy;
+};
+
+struct LeakageFigure {
+    std::string when;
+    double power = 0;  // W, from every source
+};
+
+struct CellResults {
+    std::vector<DelayTables> delays;
+    std::vector<ConstraintTable> constraints;
+    std::vector<PulseTable> pulses;
+    std::map<std::string, PinFigures> pins;
+    std::vector<LeakageFigure> leakages;
+    int transients = 0;
+};
+
+// reads ngspice's output of write_deck; every line cellchar printed must parse, and any ngspice error fails
+CellResults parse_results(const Job& job, const std::string& log);
+
+// the pick of a worst or least figure, kept apart so that its order can be tested
+double worst_of(const std::vector<double>& values);
+double least_of(const std::vector<double>& values);
+
+std::string format_number(double value);
+
+}  // namespace cellchar

@@ -1,0 +1,81 @@
+#include "runner.hpp"
+
+#include <atomic>
+#include <chrono>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <thread>
+
+#include "error.hpp"
+
+namespace cellchar {
+
+namespace fs = std::filesystem;
+
+void write_file(const std::string& path, const std::string& text)
+{
+    fs::path target(path);
+    if (target.has_parent_path())
+        fs::create_directories(target.parent_path());
+    fs::path temporary = target;
+    temporary += ".partial";
+    {
+        std::ofstream file(temporary, std::ios::binary);
+        file << text;
+        if (!file.flush())
+            throw CharError("CC-080", "cannot write " + temporary.string());
+    }
+    fs::rename(temporary, target);
+}
+
+Outcome run_job(const Job& job, const std::string& ngspice)
+{
+    Outcome outcome;
+    auto start = std::chrono::steady_clock::now();
+    try {
+        fs::create_directories(job.folder);
+        fs::remove(fs::path(job.folder) / "ngspice.log");
+        write_file((fs::path(job.folder) / "deck.sp").string(), write_deck(job));
+
+        std::string command = "cd '" + job.folder + "' && " + ngspice + " -b deck.sp > ngspice.log 2>&1";
+        int status = std::system(command.c_str());
+
+        std::ifstream file(fs::path(job.folder) / "ngspice.log");
+        std::stringstream log;
+        log << file.rdbuf();
+        if (status != 0) {
+            std::string text = log.str();
+            std::string tail = text.size() > 600 ? text.substr(text.size() - 600) : text;
+            throw CharError("CC-081", job.folder + ": ngspice exited with status " + std::to_string(status)
+                                          + ", its log ends:\n" + tail);
+        }
+        outcome.results = parse_results(job, log.str());
+        outcome.ok = true;
+    } catch (const std::exception& error) {
+        outcome.message = error.what();
+        if (outcome.message.find(job.folder) == std::string::npos)
+            outcome.message = job.folder + ": " + outcome.message;
+    }
+    outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return outcome;
+}
+
+std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, int workers, const std::string& ngspice)
+{
+    std::vector<Outcome> outcomes(jobs.size());
+    std::atomic<std::size_t> next{0};
+    auto work = [&] {
+        for (std::size_t index = next++; index < jobs.size(); index = next++)
+            outcomes[index] = run_job(jobs[index], ngspice);
+    };
+    std::vector<std::thread> pool;
+    for (int worker = 0; worker < std::max(1, workers); ++worker)
+        pool.emplace_back(work);
+    for (auto& thread : pool)
+        thread.join();
+    return outcomes;
+}
+
+}  // namespace cellchar

@@ -1,0 +1,26 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "job.hpp"
+
+namespace cellchar {
+
+struct Outcome {
+    bool ok = false;
+    std::string message;  // names the job's folder when it failed
+    CellResults results;
+    double seconds = 0;
+};
+
+// writes the job's deck into its folder, runs ngspice there and reads what it printed
+Outcome run_job(const Job& job, const std::string& ngspice = "ngspice");
+
+// the jobs on a pool of workers, outcomes in the order of the jobs
+std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, int workers, const std::string& ngspice = "ngspice");
+
+// writes through a temporary file, so that a failed run never leaves a partial view
+void write_file(const std::string& path, const std::string& text);
+
+}  // namespace cellchar

@@ -1,0 +1,190 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <filesystem>
+
+#include "description.hpp"
+#include "error.hpp"
+#include "job.hpp"
+#include "runner.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::string kIdeal = CELLCHAR_CASES "/ideal";
+
+// a job on one of the ideal cells, with one constraint point at the slews given (ns)
+cellchar::Job ideal_job(const std::string& cell, const std::string& description, double related, double constrained)
+{
+    cellchar::Job job;
+    job.description = cellchar::read_description(kIdeal + "/" + description, cell);
+    cellchar::bind(job.description, {"D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"});
+    job.corner = {"tt_025C_1v80", "tt", 1.8, 25};
+    job.grids.transition = {0.01};
+    job.grids.load = {0.0005};
+    job.grids.related_transition = {related};
+    job.grids.constrained_transition = {constrained};
+    job.netlist = kIdeal + "/" + cell + ".spice";
+    job.models = kIdeal + "/ideal.lib";
+    job.folder = (std::filesystem::temp_directory_path() / ("cellchar_test_" + cell)).string();
+    job.timing.step_base = 0.5e-9;
+    return job;
+}
+
+// what the hold_dip deck prints when everything works, leaving out the lines a case replaces
+std::string good_log(const std::string& leave_out = "")
+{
+    std::string lines[] = {
+        "cellchar leakage 0 0 -1.8E-09 0 0 1.8",
+        "cellchar leakage 0 1 -1.8E-09 0 0 1.8",
+        "cellchar trial c0_0_0 3.2E-11 1",
+        "cellchar search c0_0_0 5.0E-11 4.8E-11 1",
+        "cellchar end",
+    };
+    std::string log = "Circuit: hold_dip\n";
+    for (const auto& line : lines)
+        if (leave_out.empty() || line.rfind(leave_out, 0) != 0)
+            log += line + "\n";
+    return log;
+}
+
+}  // namespace
+
+TEST_CASE("worst-of picks the greatest and least-of the smallest in either order")
+{
+    CHECK(cellchar::worst_of({0.25, 0.75}) == 0.75);
+    CHECK(cellchar::worst_of({0.75, 0.25}) == 0.75);
+    CHECK(cellchar::worst_of({-0.3, -0.1}) == -0.1);
+    CHECK(cellchar::least_of({0.25, 0.75}) == 0.25);
+    CHECK(cellchar::least_of({0.75, 0.25}) == 0.25);
+    CHECK(cellchar::least_of({-0.1, -0.3}) == -0.3);
+    CHECK_THROWS_WITH(cellchar::worst_of({}), ContainsSubstring("CC-040"));
+    CHECK_THROWS_WITH(cellchar::least_of({}), ContainsSubstring("CC-040"));
+}
+
+TEST_CASE("a complete log parses into the search's passing end and the state's power")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    auto results = cellchar::parse_results(job, good_log());
+    REQUIRE(results.constraints.size() == 1);
+    CHECK(results.constraints[0].value.values[0][0] == 0.05);
+    CHECK(results.leakages.at(0).power == 1.8 * 1.8e-9);
+    CHECK(results.transients == 1);
+}
+
+TEST_CASE("a measure line that cannot be parsed fails with CC-051 naming the folder")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    std::string log = good_log("cellchar search") + "cellchar search c0_0_0 5.0E-11 &m_hi 1\n";
+    CHECK_THROWS_WITH(cellchar::parse_results(job, log),
+                      ContainsSubstring("CC-051") && ContainsSubstring(job.folder) && ContainsSubstring("&m_hi"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "cellchar shape 1 2\n"), ContainsSubstring("CC-051"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar search") + "cellchar search c0_0_0 5.0E-11\n"),
+                      ContainsSubstring("CC-051"));
+}
+
+TEST_CASE("ngspice errors, a missing end, a missing result and a repeated one each fail")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "Error: measure m_cross failed!\n"),
+                      ContainsSubstring("CC-050"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar end")), ContainsSubstring("CC-053"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar search")), ContainsSubstring("CC-055"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "cellchar leakage 0 0 -1.8E-09 0 0 1.8\n"),
+                      ContainsSubstring("CC-052"));
+}
+
+TEST_CASE("more transients than the loops allow fail with CC-054")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    int limit = cellchar::transient_limit(job);
+    std::string trials;
+    for (int count = 0; count <= limit; ++count)
+        trials += "cellchar trial c0_0_0 3.2E-11 1\n";
+    CHECK_NOTHROW(cellchar::parse_results(job, trials.substr(trials.find('\n') + 1) + good_log("cellchar trial")));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, trials + good_log("cellchar trial")), ContainsSubstring("CC-054"));
+}
+
+TEST_CASE("a leakage figure that moves just past 1% at the smaller gmin fails")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    auto with_second = [](const std::string& current) {
+        return good_log("cellchar leakage 0 1") + "cellchar leakage 0 1 " + current + " 0 0 1.8\n";
+    };
+    CHECK_NOTHROW(cellchar::parse_results(job, with_second("-1.8178E-09")));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, with_second("-1.8182E-09")), ContainsSubstring("CC-058"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, with_second("-1.7818E-09")), ContainsSubstring("CC-058"));
+}
+
+TEST_CASE("a storage node just past 10% of the supply from its level fails the state check")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    auto with_node = [](const std::string& volts) {
+        return good_log("cellchar leakage 0 0") + "cellchar leakage 0 0 -1.8E-09 0 0 " + volts + "\n";
+    };
+    CHECK_NOTHROW(cellchar::parse_results(job, with_node("1.63")));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, with_node("1.61")), ContainsSubstring("CC-056"));
+}
+
+TEST_CASE("a search that did not bracket fails with CC-062 naming the search")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    std::string log = good_log("cellchar search") + "cellchar search c0_0_0 1.6E-08 8.0E-09 2\n";
+    CHECK_THROWS_WITH(cellchar::parse_results(job, log),
+                      ContainsSubstring("CC-062") && ContainsSubstring("c0_0_0") && ContainsSubstring("bracket"));
+}
+
+TEST_CASE("an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip")
+{
+    // the hold boundary is 50 ps: GATE's switch opens 50 ps after its 50% point
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    auto outcome = cellchar::run_job(job);
+    INFO(outcome.message);
+    REQUIRE(outcome.ok);
+    double hold = outcome.results.constraints.at(0).value.values[0][0];
+    CHECK(hold >= 0.049);
+    CHECK(hold <= 0.05 * 1.05 + 0.001);
+}
+
+TEST_CASE("a hold boundary of 0.2 ps comes out where the cell works and fails 30% short of it")
+{
+    auto job = ideal_job("hold_sharp", "hold.char", 0.01, 0.01);
+    job.timing.step_base = 20e-12;
+    job.timing.max_step_base = 0.002e-12;
+    job.timing.max_step_per_farad = 0;
+    auto outcome = cellchar::run_job(job);
+    INFO(outcome.message);
+    REQUIRE(outcome.ok);
+    double hold = outcome.results.constraints.at(0).value.values[0][0] * 1e3;
+    CHECK(hold >= 0.2 - 0.01);
+    CHECK(0.7 * hold < 0.2);
+}
+
+TEST_CASE("a cell that never passes makes the search fail for want of a bracket")
+{
+    auto job = ideal_job("stuck", "stuck.char", 0.1, 0.01);
+    auto outcome = cellchar::run_job(job);
+    CHECK_FALSE(outcome.ok);
+    CHECK_THAT(outcome.message, ContainsSubstring("CC-062") && ContainsSubstring(job.folder)
+                                    && ContainsSubstring("upper end never passed"));
+}
+
+TEST_CASE("a deck that ngspice rejects fails the job naming its folder")
+{
+    auto job = ideal_job("rejected", "hold.char", 0.1, 0.01);
+    auto outcome = cellchar::run_job(job);
+    CHECK_FALSE(outcome.ok);
+    CHECK_THAT(outcome.message, ContainsSubstring(job.folder));
+    CHECK((outcome.message.find("CC-050") != std::string::npos || outcome.message.find("CC-081") != std::string::npos));
+}
+
+TEST_CASE("a missing netlist fails the job naming its folder")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    job.netlist = kIdeal + "/no_such_netlist.spice";
+    job.folder += "_missing";
+    auto outcome = cellchar::run_job(job);
+    CHECK_FALSE(outcome.ok);
+    CHECK_THAT(outcome.message, ContainsSubstring(job.folder));
+}
