@@ -28,7 +28,7 @@ VERILOG := build/verilog/ifk_ll.v
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib test-views signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib test-views test-models signoff check lef-update lib-update clean FORCE
 
 all: tools cells lib
 
@@ -93,6 +93,12 @@ lib-update: lib
 test-views:
 	bash tests/views_empty.sh
 
+# the committed views: specify entries against the typical tables, leakage against a deck of its own
+test-models: $(EXTRACTED) $(CELLCHAR)
+	$(CELLCHAR) check-specify --lib lib/ifk_ll__tt_025C_1v80.lib --verilog verilog/ifk_ll.v
+	$(foreach corner,$(CORNERS),$(CELLCHAR) check-leakage --lib lib/ifk_ll__$(corner).lib --limits $(LIMITS) \
+		--corner $(corner) $(CELLS) &&) true
+
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -101,6 +107,7 @@ check:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,cells,$(MAKE) --no-print-directory cells)
 	@$(call stage,characterisation,$(MAKE) --no-print-directory lib)
+	@$(call stage,test-models,$(MAKE) --no-print-directory test-models)
 	@$(call stage,test-views,$(MAKE) --no-print-directory test-views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff); result=$$?; \
 		echo "signoff/pending:"; cat signoff/pending; exit $$result

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "leakage_check.hpp"
 
 namespace cellchar {
 
@@ -382,6 +383,19 @@ void bind(Description& description, const std::vector<std::string>& ports)
 
     for (const auto& state : description.leakages) {
         replay(description, {state.inputs}, state.line);
+
+        // the when string, which Liberty keeps, must say what the levels on its line say
+        std::map<std::string, int> said;
+        for (const auto& assignment : state.inputs)
+            said[assignment.pin] = assignment.level;
+        for (const auto& [node, level] : state.nodes)
+            said[node] = level;
+        for (const auto& [pin, level] : parse_when(state.when, description.cell)) {
+            auto found = said.find(pin);
+            if (found == said.end() || found->second != level)
+                fail_at(description, state.line, "CC-013",
+                        "'" + state.when + "' gives " + pin + " another level than the line does");
+        }
         if (state.nodes.empty())
             fail_at(description, state.line, "CC-029", "a leakage state needs the levels of its storage nodes");
         const auto& first = description.leakages.front().nodes;

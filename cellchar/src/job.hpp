@@ -46,6 +46,7 @@ struct Job {
     Timing timing;
     std::string netlist;  // the extracted netlist, absolute path
     std::string models;   // sky130.lib.spice, absolute path
+    std::string spinit;   // the kit's ngspice settings, copied into the folder as .spiceinit; empty for none
     std::string folder;   // build/char/CORNER/CELL
 };
 

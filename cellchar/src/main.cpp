@@ -2,6 +2,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <iostream>
 #include <map>
 #include <memory>
@@ -13,6 +15,7 @@
 #include "description.hpp"
 #include "error.hpp"
 #include "job.hpp"
+#include "leakage_check.hpp"
 #include "liberty_reader.hpp"
 #include "liberty_writer.hpp"
 #include "netlist/spice.hpp"
@@ -27,13 +30,17 @@ const char* kUsage =
     "CC-090 usage:\n"
     "  cellchar liberty --limits FILE.toml --out DIR [--corner NAME]... [-j N] [--cells DIR] [--netlists DIR]\n"
     "                   [--lef DIR] [--work DIR] CELL...\n"
-    "  cellchar verilog --lib FILE.lib --out FILE.v [--cells DIR] CELL...\n";
+    "  cellchar verilog --lib FILE.lib --out FILE.v [--cells DIR] CELL...\n"
+    "  cellchar check-specify --lib FILE.lib --verilog FILE.v\n"
+    "  cellchar check-leakage --lib FILE.lib --limits FILE.toml --corner NAME [--cells DIR] [--netlists DIR]\n"
+    "                         [--work DIR] CELL...\n";
 
 struct Options {
     std::string command;
     std::string limits;
     std::string out;
     std::string lib;
+    std::string verilog;
     std::string cells = "cells";
     std::string netlists = "build/extracted";
     std::string lef = "lef";
@@ -62,6 +69,8 @@ Options parse(int argc, char** argv)
             options.out = value();
         else if (arg == "--lib")
             options.lib = value();
+        else if (arg == "--verilog")
+            options.verilog = value();
         else if (arg == "--cells")
             options.cells = value();
         else if (arg == "--netlists")
@@ -82,7 +91,9 @@ Options parse(int argc, char** argv)
         else
             options.names.push_back(arg);
     }
-    if (options.names.empty() || options.out.empty())
+    bool needs_out = options.command == "liberty" || options.command == "verilog";
+    bool needs_cells = options.command != "check-specify";
+    if ((needs_cells && options.names.empty()) || (needs_out && options.out.empty()))
         throw cellchar::CharError("CC-090", std::string("no cells or no --out\n") + kUsage);
     return options;
 }
@@ -137,6 +148,7 @@ int run_liberty(const Options& options)
             job.grids = cellchar::kit_grids(kit, job.description.kit_cell, kit_file);
             job.netlist = fs::absolute(options.netlists + "/" + options.names[index] + ".spice").string();
             job.models = models;
+            job.spinit = pdk_root() + "/sky130A/libs.tech/ngspice/spinit";
             job.folder = fs::absolute(options.work + "/" + corner.name + "/" + options.names[index]).string();
             jobs.push_back(std::move(job));
         }
@@ -187,6 +199,71 @@ int run_verilog(const Options& options)
     return 0;
 }
 
+int run_check_specify(const Options& options)
+{
+    if (options.lib.empty() || options.verilog.empty())
+        throw cellchar::CharError("CC-090", std::string("check-specify needs --lib and --verilog\n") + kUsage);
+    liberty::Group library = liberty::read_file(options.lib);
+    std::ifstream file(options.verilog);
+    if (!file)
+        throw cellchar::CharError("CC-094", "cannot read " + options.verilog);
+    std::stringstream text;
+    text << file.rdbuf();
+    auto mismatches = cellchar::specify_mismatches(library, text.str());
+    for (const auto& mismatch : mismatches)
+        std::cout << "mismatch: " << mismatch << "\n";
+    std::cout << "specify: " << options.verilog << " against " << options.lib << ": " << mismatches.size()
+              << " mismatches\n";
+    return mismatches.empty() ? 0 : 1;
+}
+
+int run_check_leakage(const Options& options)
+{
+    if (options.lib.empty() || options.limits.empty() || options.corners.size() != 1)
+        throw cellchar::CharError("CC-090", std::string("check-leakage needs --lib, --limits and one --corner\n")
+                                                + kUsage);
+    cellchar::Corner corner;
+    bool found = false;
+    for (const auto& candidate : cellchar::read_corners(options.limits))
+        if (candidate.name == options.corners[0]) {
+            corner = candidate;
+            found = true;
+        }
+    if (!found)
+        throw cellchar::CharError("CC-091", "corner " + options.corners[0] + " is not in " + options.limits);
+
+    std::vector<cellchar::LeakageCell> cells;
+    for (const auto& name : options.names) {
+        auto description = cellchar::read_description(options.cells + "/" + name + "/" + name + ".char", name);
+        std::string path = fs::absolute(options.netlists + "/" + name + ".spice").string();
+        netlist::Netlist netlist = netlist::read_file(path);
+        const netlist::Subckt* subckt = netlist.find(name);
+        if (!subckt)
+            throw cellchar::CharError("CC-093", name + ": " + path + " holds no subcircuit " + name);
+        cellchar::LeakageCell cell{name, subckt->ports, {}, path};
+        for (const auto& [pin, function] : description.functions)
+            cell.outputs.push_back(pin);
+        cells.push_back(cell);
+    }
+
+    liberty::Group library = liberty::read_file(options.lib);
+    auto claims = cellchar::leakage_claims(library, options.names);
+    std::string deck = cellchar::leakage_deck(cells, claims, corner,
+                                              pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice");
+    std::string folder = fs::absolute(options.work + "/" + corner.name + "/leakage").string();
+    std::string log = cellchar::run_leakage_deck(deck, folder, pdk_root() + "/sky130A/libs.tech/ngspice/spinit");
+    auto watts = cellchar::parse_leakage_log(log, claims.size(), folder);
+    for (std::size_t index = 0; index < claims.size(); ++index)
+        std::printf("%s %s: Liberty %.5g pW, operating point %.5g pW\n", claims[index].cell.c_str(),
+                    claims[index].when.c_str(), claims[index].nanowatts * 1e3, watts[index] * 1e12);
+    auto mismatches = cellchar::leakage_mismatches(claims, watts);
+    for (const auto& mismatch : mismatches)
+        std::cout << "mismatch: " << mismatch << "\n";
+    std::cout << "leakage: " << options.lib << ": " << mismatches.size() << " of " << claims.size()
+              << " states differ by more than 5%\n";
+    return mismatches.empty() ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -197,6 +274,10 @@ int main(int argc, char** argv)
             return run_liberty(options);
         if (options.command == "verilog")
             return run_verilog(options);
+        if (options.command == "check-specify")
+            return run_check_specify(options);
+        if (options.command == "check-leakage")
+            return run_check_leakage(options);
         std::cerr << "CC-090 unknown command " << options.command << "\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

@@ -37,6 +37,15 @@ Outcome run_job(const Job& job, const std::string& ngspice)
     try {
         fs::create_directories(job.folder);
         fs::remove(fs::path(job.folder) / "ngspice.log");
+
+        // the kit's models expect its own settings (ngbehavior=hsa), which ngspice reads only from a file
+        fs::path settings = fs::path(job.folder) / ".spiceinit";
+        fs::remove(settings);
+        if (!job.spinit.empty()) {
+            if (!fs::exists(job.spinit))
+                throw CharError("CC-082", job.folder + ": no ngspice settings at " + job.spinit);
+            fs::copy_file(job.spinit, settings);
+        }
         write_file((fs::path(job.folder) / "deck.sp").string(), write_deck(job));
 
         std::string command = "cd '" + job.folder + "' && " + ngspice + " -b deck.sp > ngspice.log 2>&1";

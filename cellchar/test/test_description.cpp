@@ -24,7 +24,7 @@ std::string fails_with(const std::string& text)
 const char* kHeader =
     "kit sky130_fd_sc_hd__dlrtp_1\n"
     "function Q IQ\n"
-    "leakage !GATE : D=0 GATE=0 RESET_B=1 | Q=0 M=1\n";
+    "leakage !GATE&!Q : D=0 GATE=0 RESET_B=1 | Q=0 M=1\n";
 
 }  // namespace
 
@@ -78,5 +78,9 @@ TEST_CASE("steps that are no edges or miss an input are refused")
               .find("CC-026")
           != std::string::npos);
     CHECK(fails_with(std::string(kHeader) + "leakage GATE : D=0 GATE=1 RESET_B=1 | M=1\n").find("CC-029")
+          != std::string::npos);
+    CHECK(fails_with(std::string(kHeader) + "leakage GATE&!Q : D=0 GATE=0 RESET_B=1 | Q=0 M=1\n").find("CC-013")
+          != std::string::npos);
+    CHECK(fails_with(std::string(kHeader) + "leakage !GATE&Q : D=0 GATE=0 RESET_B=1 | Q=0 M=1\n").find("CC-013")
           != std::string::npos);
 }

@@ -1,0 +1,46 @@
+// written by cellchar from build/lib/ifk_ll__tt_025C_1v80.lib
+`timescale 1ns/1ps
+
+module ifk_ll__dlrtp_1 (
+    Q,
+    D,
+    GATE,
+    RESET_B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+
+    output Q;
+    input  D;
+    input  GATE;
+    input  RESET_B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+
+    reg state;
+
+    always @* begin
+        if (!RESET_B)
+            state = 1'b0;
+        else if (GATE)
+            state = D;
+    end
+
+    assign Q = state;
+
+    specify
+        (posedge GATE => (Q +: D)) = (0.2880, 0.5466);
+        (D => Q) = (0.3073, 0.5553);
+        (RESET_B => Q) = (0.3133, 0.3426);
+        $setuphold(negedge GATE, posedge D, 0.2000, -0.1560);
+        $setuphold(negedge GATE, negedge D, 0.4320, -0.3200);
+        $recrem(posedge RESET_B, negedge GATE, 0.2080, -0.1600);
+        $width(posedge GATE, 0.4200);
+        $width(negedge RESET_B, 0.2440);
+    endspecify
+
+endmodule
