@@ -3,7 +3,7 @@ Design review
 
 The design review of the architecture looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each of its findings is listed here under its own identifier (R1 to R9), with its fix and the test or run that covers it.
 
-Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells, which are not built yet. Their tests are listed as ``plan:review-R2`` to ``plan:review-R8`` in signoff/pending and move into this table as they are written.
+Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells. The characteriser's parts are covered below by its ctest cases (cellchar_test) and by every characterisation run. The parts that wait for the leakage bench or the clock gates are listed as ``plan:review-R2`` to ``plan:review-R8`` in signoff/pending and move into this table as they are written.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Near the hold boundary of dlclkrp_1 (GATE falling just after CLK rises) EN sags and GCLK dips, yet the stored value is right and the edge is on time. Bisection then stops at the metastable point and the Liberty hold is optimistic. The latches' D hold has the same fault.
      - A transient passes only if an output with no expected edge stays within 10% of its rail for the whole window, and an expected GCLK pulse is at least 90% as wide as the CLK pulse.
-     - Characteriser tests with a 15% dip and an 85% pulse, which must both fail, and signoff arcs. Later part (``plan:review-R2``).
+     - The cellchar case "an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip" and signoff arcs in every CI run. The GCLK pulse criterion and its 85% case come with the clock gates (``plan:review-R2``).
    * - R3
      - high
      - At ss_100C_1v60, RESET_B asserted 0.3 ns after CLK rises would clear EN asynchronously, cut GCLK to a runt pulse and half-write the latches of the cleared word. No Liberty check covers that assertion.
@@ -33,17 +33,17 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
      - One ngspice process per cell and corner, constraint searches seeded from the neighbouring grid point, faults that rebuild only their own cell, one model load per corner in the leakage study, and stage budgets with lines for installation and margin.
-     - The stage times that ``make check`` prints in every CI run. A stage over its budget is a row in signoff/pending. Later part for characterisation, the leakage study and faults (``plan:review-R4``).
+     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. Later part for the leakage study and the faults (``plan:review-R4``).
    * - R5
      - medium
      - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
      - gmin is 1e-17 S in every leakage simulation and in ``[spice] options`` of the sign-off configuration, and each result must move by less than 1% at 1e-18 S.
-     - The gmin check of the leakage bench on every run. Later part (``plan:review-R5``).
+     - The gmin check of every characterisation run (a state that moves by 1% or more fails it) and the cellchar case "a leakage figure that moves just past 1% at the smaller gmin fails". The leakage bench's own check comes with the bench (``plan:review-R5``).
    * - R6
      - medium
      - A removal time of 0.18 ps on dlrtp_1, found with a 1 ps bisection step, lies outside the window in which signoff requires the cell to work at the value and fail 30% short of it.
      - Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, with a fixed step cap, and reports the passing end.
-     - A characteriser test with a 0.2 ps boundary. Later part (``plan:review-R6``).
+     - The cellchar case "a hold boundary of 0.2 ps comes out where the cell works and fails 30% short of it", on an ideal cell whose hold boundary is 0.2 ps by construction.
    * - R7
      - medium
      - The leakage hand check compared one inverter's figure with the sum of both devices' off currents. Only one device is off in each input state, so a correct mean fails and a bench with its states swapped passes.
@@ -82,5 +82,5 @@ A second review found two cases by reading the plan. Each was checked with the s
    * - 2
      - dlrtp_1 closed and storing 1 gets a RESET_B low pulse slightly longer than the RESET_B-to-Q delay. Q falls, the storage loop has not flipped, and Q returns to 1 when RESET_B rises. Liberty gives no RESET_B pulse width.
      - The sequence does not occur in this circuit. RESET_B pulls the storage node high directly and opens the foot of the feedback stage, so the least pulse that clears the latch (185 ps at tt_025C_1v80, 286 ps at ss_100C_1v60) is shorter than the RESET_B-to-Q fall delay (224 ps and 370 ps). A pulse just under the least width takes Q down to 1.33 V and 1.14 V and lets it recover, so it never crosses half the supply. Liberty still needs the limit, and the characteriser will search RESET_B low as a pulse width on dlrtp and dlrtn, with the latch closed and storing 1, and check the stored value after release.
-     - benches/dlrtp_reset_pulse.sp on the schematic, with 100 ps input ramps and a 5 fF load, run by benches/dlrtp_run.sh at both corners. The Liberty limit is ``plan:review-second-2``.
+     - benches/dlrtp_reset_pulse.sp on the schematic, with 100 ps input ramps and a 5 fF load, run by benches/dlrtp_run.sh at both corners. ifk_ll__dlrtp_1's Liberty carries the limit (``pulse RESET_B fall Q fall`` in its timing description), which signoff arcs checks. dlrtn_1's is ``plan:review-second-2``.
 

@@ -1,6 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cmath>
 #include <filesystem>
 
 #include "description.hpp"
@@ -61,6 +62,34 @@ TEST_CASE("worst-of picks the greatest and least-of the smallest in either order
     CHECK(cellchar::least_of({-0.1, -0.3}) == -0.3);
     CHECK_THROWS_WITH(cellchar::worst_of({}), ContainsSubstring("CC-040"));
     CHECK_THROWS_WITH(cellchar::least_of({}), ContainsSubstring("CC-040"));
+}
+
+TEST_CASE("side states keep the slowest delay and slew and the greatest constraint, in either order")
+{
+    auto job = ideal_job("hold_dip", "sides.char", 0.1, 0.01);
+    // edge at one step (0.5 ns plus 25 ps of load) for the first arc, two steps for the second; ramp 16.67 ps
+    double step = 0.5e-9 + 5e4 * 0.5e-15;
+    double middle[2] = {step + 0.01e-9 / 0.6 / 2, 2 * step + 0.01e-9 / 0.6 / 2};
+    auto log_with = [&](double first_delay, double second_delay, const char* first_slew, const char* second_slew,
+                        double first_hold, double second_hold) {
+        std::string log = "cellchar leakage 0 0 -1.8E-09 0 0 1.8\ncellchar leakage 0 1 -1.8E-09 0 0 1.8\n";
+        log += "cellchar delay 0 0 0 " + cellchar::format_number(middle[0] + first_delay) + " " + first_slew + " -1E-15 0 1.8\n";
+        log += "cellchar delay 1 0 0 " + cellchar::format_number(middle[1] + second_delay) + " " + second_slew + " -3E-15 0 1.8\n";
+        log += "cellchar search c0_0_0 " + cellchar::format_number(first_hold) + " -1E-9 1\n";
+        log += "cellchar search c1_0_0 " + cellchar::format_number(second_hold) + " -1E-9 1\n";
+        return log + "cellchar end\n";
+    };
+    for (bool swapped : {false, true}) {
+        auto results = swapped ? cellchar::parse_results(job, log_with(2e-10, 1e-10, "5E-11", "3E-11", 3e-11, -4e-11))
+                               : cellchar::parse_results(job, log_with(1e-10, 2e-10, "3E-11", "5E-11", -4e-11, 3e-11));
+        REQUIRE(results.delays.size() == 1);
+        CHECK(std::abs(results.delays[0].delay.values[0][0] - 0.2) < 1e-6);
+        CHECK(std::abs(results.delays[0].slew.values[0][0] - 0.05) < 1e-9);
+        // energy is the mean of 1.8 fJ and 5.4 fJ less each rising load's 1.62 fJ
+        CHECK(std::abs(results.delays[0].energy.values[0][0] - (3.6e-3 - 1.62e-3)) < 1e-7);
+        REQUIRE(results.constraints.size() == 1);
+        CHECK(std::abs(results.constraints[0].value.values[0][0] - 0.03) < 1e-9);
+    }
 }
 
 TEST_CASE("a complete log parses into the search's passing end and the state's power")

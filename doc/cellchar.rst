@@ -1,0 +1,97 @@
+cellchar
+========
+
+cellchar characterises each cell on the netlist that ``signoff extract`` writes (build/extracted/CELL.spice) and writes one Liberty file per sign-off corner, and the library's Verilog with specify values from the typical corner. It is C++17, reads netlists with the project's SPICE reader and Liberty with its own reader, and drives ngspice through decks that it writes.
+
+::
+
+    cellchar liberty --limits signoff/ifk_ll.limits.toml --out build/lib -j N CELL...
+    cellchar verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out build/verilog/ifk_ll.v CELL...
+    cellchar check-specify --lib lib/ifk_ll__tt_025C_1v80.lib --verilog verilog/ifk_ll.v
+    cellchar check-leakage --lib lib/ifk_ll__CORNER.lib --limits signoff/ifk_ll.limits.toml --corner CORNER CELL...
+
+The corners (process, supply and temperature) are read from the sign-off limits file. Each table takes its index values from the nearest kit cell's tables in sky130_fd_sc_hd at the same corner, so that the two compare entry by entry.
+
+Timing description
+------------------
+
+Each cell has a timing description, cells/CELL/CELL.char, that says what to measure and how to reach each state. A state is reached by steps. The first step sets every input, and each later step changes some of them, one edge each, after the step before has settled. Inputs and outputs come from the netlist's ports and the ``function`` lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Keyword
+     - Words
+     - Meaning
+   * - kit
+     - CELL
+     - the kit cell whose index values the tables use
+   * - latch
+     - NAME NAME KEY VALUE...
+     - the Liberty latch group (``enable GATE data_in D clear !RESET_B``)
+   * - function
+     - PIN EXPRESSION
+     - an output and its Liberty function
+   * - clock
+     - PIN...
+     - pins marked ``clock : true``
+   * - delay
+     - OUT EDGE PIN EDGE TYPE SENSE : STEPS
+     - a delay, slew and energy table; the last step is the measured edge. Lines of one arc are side states, and the table keeps the slowest at each point.
+   * - constraint
+     - TYPE PIN EDGE REFERENCE EDGE OUT rise|fall|keep : STEPS
+     - setup, hold, recovery or removal of PIN against REFERENCE, with what OUT must do. Lines of one key keep the greatest value.
+   * - pulse
+     - PIN EDGE OUT rise|fall : STEPS
+     - minimum pulse width, the pulse starting with EDGE
+   * - capacitance
+     - PIN : STEPS
+     - a state in which PIN is ramped up and down while every output holds
+   * - leakage
+     - WHEN : LEVELS | NODE=LEVEL...
+     - a sleep state, its input levels and the levels of its storage nodes
+
+Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name.
+
+Delay states are reached by edges rather than by an operating point. The nodes between two off devices then carry the charge that a running cell leaves on them. Started from an operating point, ifk_ll__dlrtp_1's node B2 sits higher at 100 degC and D to Q rises 7% later at ss_100C_1v60 than after a D falling edge.
+
+Methods
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Method
+   * - thresholds
+     - delay from 50% to 50%, slew from 20% to 80%, inputs driven by straight full-swing ramps of 1/0.6 times the index transition
+   * - delay and slew
+     - one transient per side state and table point, on the kit cell's index values
+   * - constraints
+     - bisection on a 3 x 3 grid of reference and constrained transitions, visited in a snake so that each search starts from the point before. The first bracket is 64 ps around that seed (0 for the first point). Each end that does not pass or fail as it must is moved out by a doubling step, at most 8 times. Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, within 16 steps, and the passing end is reported. A search that does not bracket or converge fails the run.
+   * - pass criterion
+     - an expected output edge crosses 50% within 1.10 times the nominal delay of a relaxed trial (2 ns plus both ramps from the boundary) and the output ends within 10% of its new rail. An output with no expected edge stays within 10% of one rail for the whole window.
+   * - pulse width
+     - the same search on the width between the pulse's 50% points. A pulse narrower than its ramps is a triangle whose 50% points are still the width apart.
+   * - pin capacitance
+     - charge drawn from the input's source over its rising and falling ramps, divided by the supply, averaged over the pin's states and the power transitions
+   * - leakage
+     - an operating point of each sleep state at gmin 1e-17 S with .nodeset on its storage nodes. Each node must lie within 10% of the supply from its level, and the power, summed over every source, must move by less than 1% at gmin 1e-18 S. cell_leakage_power is the mean over the sleep states.
+   * - internal power
+     - energy from VPWR over the measured window, less the leakage current before the edge times the window and, for a rising output, the load's C V^2. Input pin tables come from the capacitance states.
+
+The kit's models expect ngspice's HSPICE compatibility (``ngbehavior=hsa``), which ngspice reads only from a settings file, so the kit's libs.tech/ngspice/spinit is copied into every run folder as .spiceinit. Without it, rising delays at ss_100C_1v60 came out 5 to 8% slower than signoff's own runs, and signoff's arcs check failed on them.
+
+Runs
+----
+
+One ngspice process runs every measurement of a cell at a corner in the control block of one deck, so the kit's models load once. Its folder is build/char/CORNER/CELL and holds deck.sp, .spiceinit and ngspice.log, so any run can be repeated with ``ngspice -b deck.sp`` in that folder. A pool of ``-j N`` workers runs the jobs, each ngspice on one thread.
+
+The control block prints one ``cellchar`` line per result. A run fails, naming its folder, on any ngspice error, a failed measure, a line that does not parse, a missing or repeated result, an output that did not settle, a state that did not hold, or more transients than its loops allow. No Liberty file is written unless every job has passed.
+
+Checks
+------
+
+``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own, one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. Both run on the committed views in ``make check`` (``make test-models``).

@@ -22,27 +22,31 @@ Every layout is generated from the cell's schematic by the project's own generat
 |---|---|---|
 | ifk_ll__dlrtp_1 | D latch, transparent while GATE is high, active-low reset | D GATE RESET_B Q |
 
-Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`) and its Verilog function (`cells/CELL/CELL.v`) under cells/. The LEF abstracts in lef/ are committed and must equal the ones that the build writes. After a change to a cell, run `make lef-update` and commit lef/.
+Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`), its Verilog function (`cells/CELL/CELL.v`) and its timing description (`cells/CELL/CELL.char`) under cells/. The LEF abstracts in lef/, the Liberty files in lib/ (lib/ifk_ll__tt_025C_1v80.lib and lib/ifk_ll__ss_100C_1v60.lib) and the library's Verilog with specify values (verilog/ifk_ll.v) are committed and must equal the ones that the build writes, Liberty figures within 1% or 0.5 ps. After a change to a cell, run `make lef-update lib-update` and commit lef/, lib/ and verilog/.
 
-The cells' figures, with their size against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, and the generator is described in doc/cellgen.rst.
+The cells' figures, with their size, timing and leakage against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, the generator is described in doc/cellgen.rst and the characteriser in doc/cellchar.rst.
 
 ## Building
 
     make
     make check
 
-`make` builds the C++ tools with CMake and writes each cell's .mag, GDS and LEF under build/. `make check` also runs the unit tests, the views test and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
+`make` builds the C++ tools with CMake, writes each cell's .mag, GDS and LEF under build/, extracts each cell with `signoff extract` and characterises it into build/lib and build/verilog. `make check` also runs the unit tests, the views test, the checks of the committed timing views and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
 
 | target | result |
 |---|---|
-| `all` | the tools and the cells |
-| `tools` | build/cmake, with build/cmake/cellgen/cellgen |
+| `all` | the tools, the cells and the timing views |
+| `tools` | build/cmake, with build/cmake/cellgen/cellgen and build/cmake/cellchar/cellchar |
 | `unit` | the unit tests, through ctest |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
+| `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
+| `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
 | `test-views` | magic/views.tcl must reject an empty and a missing .mag |
+| `test-models` | the committed specify values against the typical Liberty, and every leakage state against an operating point in a deck of its own |
 | `signoff` | `signoff run signoff/ifk_ll.toml` |
 | `check` | all of the above, in that order |
 | `lef-update` | copies build/lef/*.lef to lef/ |
+| `lib-update` | copies build/lib/*.lib to lib/ and build/verilog/ifk_ll.v to verilog/ |
 | `clean` | removes build/ |
 
 CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
@@ -57,7 +61,7 @@ CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
 | Magic 8.3 | GDS and LEF from the .mag, and extraction |
 | Netgen | LVS |
 | KLayout | DRC |
-| ngspice | simulation |
+| ngspice | simulation, and the characterisation by cellchar |
 | sky130A PDK | under `$PDK_ROOT` (default /opt/pdk) |
 | `signoff` | the sign-off |
 
