@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "log_text.hpp"
 
 namespace cellchar {
 
@@ -610,30 +611,12 @@ namespace cellchar {
 
 namespace {
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
-
 double number_of(const Job& job, const std::string& text, const std::string& line)
 {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || end != text.c_str() + text.size() || !std::isfinite(value))
+    double value = 0;
+    if (!parse_number(text, value))
         throw CharError("CC-051", job.folder + ": cannot parse '" + text + "' in '" + line + "'");
     return value;
-}
-
-bool is_ngspice_failure(const std::string& line)
-{
-    for (const char* mark : {"Error", "error:", "failed!", "Timestep too small", "aborted", "Fatal", "fatal"})
-        if (line.find(mark) != std::string::npos)
-            return true;
-    return false;
 }
 
 double mean_of(const std::vector<double>& values)
@@ -690,7 +673,7 @@ CellResults parse_results(const Job& job, const std::string& log)
             fail("CC-050", "ngspice reported '" + line + "'");
         if (line.rfind("cellchar ", 0) != 0)
             continue;
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.size() < 2)
             fail("CC-051", "cannot parse '" + line + "'");
         const std::string& kind = words[1];

@@ -12,6 +12,7 @@
 
 #include "description.hpp"
 #include "error.hpp"
+#include "log_text.hpp"
 #include "job.hpp"
 #include "netlist/spice.hpp"
 #include "runner.hpp"
@@ -48,21 +49,6 @@ bool is_pin_name(const std::string& text)
                        [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
 }
 
-std::vector<std::string> split(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& text, double& value)
-{
-    char* end = nullptr;
-    value = std::strtod(text.c_str(), &end);
-    return !text.empty() && end == text.c_str() + text.size() && std::isfinite(value);
-}
 
 // "1nW" gives 1, "1pW" 1e-3
 double nanowatts_per_unit(const liberty::Group& library)
@@ -130,15 +116,6 @@ std::vector<std::string> inverter_chain(const netlist::Subckt& subckt, const std
     return chain;
 }
 
-bool is_ngspice_failure(const std::string& line)
-{
-    // a failed gmin stepping is followed by source stepping, and only a failure of that leaves no operating point
-    for (const char* mark : {"Error", "error:", "failed!", "source stepping failed", "iteration limit", "aborted",
-                             "Fatal", "fatal"})
-        if (line.find(mark) != std::string::npos)
-            return true;
-    return false;
-}
 
 std::string percent(double share)
 {
@@ -370,7 +347,7 @@ std::vector<double> parse_leakage_log(const std::string& log, std::size_t claims
     while (std::getline(stream, line)) {
         if (is_ngspice_failure(line))
             fail("CC-107", "ngspice reported '" + line + "'");
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.empty() || words[0] != "leakage_check")
             continue;
 

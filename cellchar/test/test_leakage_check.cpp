@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "error.hpp"
+#include "support.hpp"
 #include "leakage_check.hpp"
 #include "liberty_reader.hpp"
 
@@ -22,17 +23,6 @@ const std::string kCases = CELLCHAR_CASES "/leakage";
 const std::string kNetlist = PROJECT_ROOT "/tests/fixtures/cellchar/ifk_ll__dlrtp_1.spice";
 const std::string kCell = "ifk_ll__dlrtp_1";
 
-template <typename Call>
-CharError call_error(Call call)
-{
-    try {
-        call();
-    } catch (const CharError& error) {
-        return error;
-    }
-    FAIL("no CharError");
-    throw std::logic_error("unreachable");
-}
 
 cellchar::LeakageCell dlrtp_1()
 {

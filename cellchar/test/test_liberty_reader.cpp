@@ -1,4 +1,5 @@
 #include "error.hpp"
+#include "support.hpp"
 #include "liberty_reader.hpp"
 
 #include <catch2/catch_test_macros.hpp>
@@ -32,17 +33,6 @@ CharError read_error(const std::string& text)
     throw std::logic_error("unreachable");
 }
 
-template <typename Call>
-CharError call_error(Call call)
-{
-    try {
-        call();
-    } catch (const CharError& error) {
-        return error;
-    }
-    FAIL("no CharError");
-    throw std::logic_error("unreachable");
-}
 
 }  // namespace
 

@@ -1,4 +1,5 @@
 #include "error.hpp"
+#include "support.hpp"
 #include "liberty_reader.hpp"
 #include "verilog_writer.hpp"
 
@@ -66,17 +67,6 @@ std::string read_text(const std::string& path)
     return text.str();
 }
 
-template <typename Call>
-CharError call_error(Call call)
-{
-    try {
-        call();
-    } catch (const CharError& error) {
-        return error;
-    }
-    FAIL("no CharError");
-    throw std::logic_error("unreachable");
-}
 
 }  // namespace
 

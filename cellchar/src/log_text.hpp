@@ -1,0 +1,39 @@
+#pragma once
+
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace cellchar {
+
+inline std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;)
+        words.push_back(word);
+    return words;
+}
+
+// the whole text must be one finite number, as ngspice prints it
+inline bool parse_number(const std::string& text, double& value)
+{
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return !text.empty() && end == text.c_str() + text.size() && std::isfinite(value);
+}
+
+// A failed gmin stepping is followed by source stepping, and only a failure of that leaves no operating point,
+// so it is the later message that counts.
+inline bool is_ngspice_failure(const std::string& line)
+{
+    for (const char* mark : {"Error", "error:", "failed!", "source stepping failed", "iteration limit",
+                             "Timestep too small", "aborted", "Fatal", "fatal"})
+        if (line.find(mark) != std::string::npos)
+            return true;
+    return false;
+}
+
+}  // namespace cellchar
