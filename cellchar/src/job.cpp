@@ -643,10 +643,10 @@ const char* search_status(int status)
         return "the upper end never passed, so the search did not bracket the boundary";
     case 3:
         return "the lower end never failed, so the search did not bracket the boundary";
-    case 4:
+    case 0:
         return "the bracket was still too wide after the last bisection step";
     default:
-        return "the search did not finish";
+        return "the search printed an unknown status";
     }
 }
 

@@ -162,6 +162,9 @@ TEST_CASE("a search that did not bracket fails with CC-062 naming the search")
     std::string log = good_log("cellchar search") + "cellchar search c0_0_0 1.6E-08 8.0E-09 2\n";
     CHECK_THROWS_WITH(cellchar::parse_results(job, log),
                       ContainsSubstring("CC-062") && ContainsSubstring("c0_0_0") && ContainsSubstring("bracket"));
+    std::string unfinished = good_log("cellchar search") + "cellchar search c0_0_0 5.0E-11 4.0E-11 0\n";
+    CHECK_THROWS_WITH(cellchar::parse_results(job, unfinished),
+                      ContainsSubstring("CC-062") && ContainsSubstring("still too wide"));
 }
 
 TEST_CASE("an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip")
