@@ -54,7 +54,7 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
 
 Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name.
 
-Delay states are reached by edges rather than by an operating point. The nodes between two off devices then carry the charge that a running cell leaves on them. Started from an operating point, ifk_ll__dlrtp_1's node B2 sits higher at 100 degC and D to Q rises 7% later at ss_100C_1v60 than after a D falling edge.
+Delay states are reached by edges rather than by an operating point. The nodes between two off devices then carry the charge that a running cell leaves on them. Started from an operating point, ifk_ll__dlrtp_1's D to Q rise at ss_100C_1v60 (28 ps input transition, 4.37 fF) takes 510 ps, against 501 ps after a D falling edge 2.2 ns earlier.
 
 Methods
 -------
