@@ -116,7 +116,6 @@ std::vector<std::string> inverter_chain(const netlist::Subckt& subckt, const std
     return chain;
 }
 
-
 std::string percent(double share)
 {
     char text[32];
