@@ -303,37 +303,6 @@ std::string leakage_deck(const std::vector<LeakageCell>& cells, const std::vecto
     return deck.str();
 }
 
-std::string run_leakage_deck(const std::string& deck, const std::string& folder, const std::string& spinit,
-                             const std::string& ngspice)
-{
-    fs::create_directories(folder);
-    fs::path log_path = fs::path(folder) / "leakage.log";
-    fs::remove(log_path);
-
-    fs::path settings = fs::path(folder) / ".spiceinit";
-    fs::remove(settings);
-    if (!spinit.empty()) {
-        if (!fs::exists(spinit))
-            throw CharError("CC-112", folder + ": no ngspice settings at " + spinit);
-        fs::copy_file(spinit, settings);
-    }
-    write_file((fs::path(folder) / "leakage.sp").string(), deck);
-
-    std::string command = "cd '" + folder + "' && " + ngspice + " -b leakage.sp > leakage.log 2>&1";
-    int status = std::system(command.c_str());
-
-    std::ifstream file(log_path);
-    std::stringstream log;
-    log << file.rdbuf();
-    if (status != 0) {
-        std::string text = log.str();
-        std::string tail = text.size() > 600 ? text.substr(text.size() - 600) : text;
-        throw CharError("CC-112", folder + ": ngspice exited with status " + std::to_string(status)
-                                      + ", its log ends:\n" + tail);
-    }
-    return log.str();
-}
-
 std::vector<double> parse_leakage_log(const std::string& log, std::size_t claims, const std::string& folder)
 {
     auto fail = [&](const std::string& id, const std::string& what) -> void {

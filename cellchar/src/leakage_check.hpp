@@ -35,11 +35,6 @@ struct LeakageCell {
 std::string leakage_deck(const std::vector<LeakageCell>& cells, const std::vector<LeakageClaim>& claims,
                          const Corner& corner, const std::string& models, double gmin = 1e-17);
 
-// writes the deck into the folder, with spinit copied as .spiceinit unless empty, runs ngspice there and
-// returns what it printed
-std::string run_leakage_deck(const std::string& deck, const std::string& folder, const std::string& spinit = "",
-                             const std::string& ngspice = "ngspice");
-
 // each claim's power in watts, summed as -V*I over its own sources
 std::vector<double> parse_leakage_log(const std::string& log, std::size_t claims, const std::string& folder);
 

@@ -5,8 +5,6 @@
 #include <fstream>
 #include <sstream>
 #include <iostream>
-#include <map>
-#include <memory>
 #include <string>
 #include <thread>
 #include <vector>
@@ -104,10 +102,22 @@ std::string pdk_root()
     return root && *root ? root : "/opt/pdk";
 }
 
-int run_liberty(const Options& options)
+std::string models_path()
 {
-    if (options.limits.empty())
-        throw cellchar::CharError("CC-090", std::string("liberty needs --limits\n") + kUsage);
+    std::string models = pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    if (!fs::exists(models))
+        throw cellchar::CharError("CC-092", "no device models at " + models);
+    return models;
+}
+
+std::string spinit_path()
+{
+    return pdk_root() + "/sky130A/libs.tech/ngspice/spinit";
+}
+
+// the corners of the limits file that the command line names, or all of them when it names none
+std::vector<cellchar::Corner> select_corners(const Options& options)
+{
     std::vector<cellchar::Corner> corners;
     for (const auto& corner : cellchar::read_corners(options.limits))
         if (options.corners.empty()
@@ -115,24 +125,41 @@ int run_liberty(const Options& options)
             corners.push_back(corner);
     if (corners.empty() || (!options.corners.empty() && corners.size() != options.corners.size()))
         throw cellchar::CharError("CC-091", "a corner named on the command line is not in " + options.limits);
+    return corners;
+}
 
-    std::string models = pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
-    if (!fs::exists(models))
-        throw cellchar::CharError("CC-092", "no device models at " + models);
+// a cell's timing description, bound to the ports of its extracted netlist
+struct LoadedCell {
+    cellchar::Description description;
+    std::string netlist;  // absolute path
+};
+
+LoadedCell load_cell(const Options& options, const std::string& cell)
+{
+    LoadedCell loaded;
+    loaded.description = cellchar::read_description(options.cells + "/" + cell + "/" + cell + ".char", cell);
+    loaded.netlist = fs::absolute(options.netlists + "/" + cell + ".spice").string();
+    netlist::Netlist netlist = netlist::read_file(loaded.netlist);
+    const netlist::Subckt* subckt = netlist.find(cell);
+    if (!subckt || subckt->elements.empty())
+        throw cellchar::CharError("CC-093", cell + ": " + loaded.netlist + " holds no subcircuit " + cell
+                                                + " with devices");
+    cellchar::bind(loaded.description, subckt->ports);
+    return loaded;
+}
+
+int run_liberty(const Options& options)
+{
+    if (options.limits.empty())
+        throw cellchar::CharError("CC-090", std::string("liberty needs --limits\n") + kUsage);
+    std::vector<cellchar::Corner> corners = select_corners(options);
+    std::string models = models_path();
 
     // descriptions and netlists, once for every corner
-    std::vector<cellchar::Description> descriptions;
+    std::vector<LoadedCell> loaded;
     std::vector<double> areas;
     for (const auto& cell : options.names) {
-        auto description = cellchar::read_description(options.cells + "/" + cell + "/" + cell + ".char", cell);
-        std::string netlist_path = options.netlists + "/" + cell + ".spice";
-        netlist::Netlist netlist = netlist::read_file(netlist_path);
-        const netlist::Subckt* subckt = netlist.find(cell);
-        if (!subckt || subckt->elements.empty())
-            throw cellchar::CharError("CC-093", cell + ": " + netlist_path + " holds no subcircuit " + cell
-                                                    + " with devices");
-        cellchar::bind(description, subckt->ports);
-        descriptions.push_back(std::move(description));
+        loaded.push_back(load_cell(options, cell));
         areas.push_back(cellchar::lef_area(options.lef + "/" + cell + ".lef", cell));
     }
 
@@ -141,14 +168,14 @@ int run_liberty(const Options& options)
         std::string kit_file =
             pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__" + corner.name + ".lib";
         liberty::Group kit = liberty::read_file(kit_file);
-        for (std::size_t index = 0; index < descriptions.size(); ++index) {
+        for (std::size_t index = 0; index < loaded.size(); ++index) {
             cellchar::Job job;
-            job.description = descriptions[index];
+            job.description = loaded[index].description;
             job.corner = corner;
             job.grids = cellchar::kit_grids(kit, job.description.kit_cell, kit_file);
-            job.netlist = fs::absolute(options.netlists + "/" + options.names[index] + ".spice").string();
+            job.netlist = loaded[index].netlist;
             job.models = models;
-            job.spinit = pdk_root() + "/sky130A/libs.tech/ngspice/spinit";
+            job.spinit = spinit_path();
             job.folder = fs::absolute(options.work + "/" + corner.name + "/" + options.names[index]).string();
             jobs.push_back(std::move(job));
         }
@@ -171,7 +198,7 @@ int run_liberty(const Options& options)
     if (failed)
         return 1;
 
-    std::size_t cells = descriptions.size();
+    std::size_t cells = loaded.size();
     for (std::size_t c = 0; c < corners.size(); ++c) {
         std::vector<cellchar::CellView> views;
         for (std::size_t index = 0; index < cells; ++index) {
@@ -222,36 +249,22 @@ int run_check_leakage(const Options& options)
     if (options.lib.empty() || options.limits.empty() || options.corners.size() != 1)
         throw cellchar::CharError("CC-090", std::string("check-leakage needs --lib, --limits and one --corner\n")
                                                 + kUsage);
-    cellchar::Corner corner;
-    bool found = false;
-    for (const auto& candidate : cellchar::read_corners(options.limits))
-        if (candidate.name == options.corners[0]) {
-            corner = candidate;
-            found = true;
-        }
-    if (!found)
-        throw cellchar::CharError("CC-091", "corner " + options.corners[0] + " is not in " + options.limits);
+    cellchar::Corner corner = select_corners(options).front();
 
     std::vector<cellchar::LeakageCell> cells;
     for (const auto& name : options.names) {
-        auto description = cellchar::read_description(options.cells + "/" + name + "/" + name + ".char", name);
-        std::string path = fs::absolute(options.netlists + "/" + name + ".spice").string();
-        netlist::Netlist netlist = netlist::read_file(path);
-        const netlist::Subckt* subckt = netlist.find(name);
-        if (!subckt)
-            throw cellchar::CharError("CC-093", name + ": " + path + " holds no subcircuit " + name);
-        cellchar::LeakageCell cell{name, subckt->ports, {}, path};
-        for (const auto& [pin, function] : description.functions)
+        LoadedCell loaded = load_cell(options, name);
+        cellchar::LeakageCell cell{name, loaded.description.ports, {}, loaded.netlist};
+        for (const auto& [pin, function] : loaded.description.functions)
             cell.outputs.push_back(pin);
         cells.push_back(cell);
     }
 
     liberty::Group library = liberty::read_file(options.lib);
     auto claims = cellchar::leakage_claims(library, options.names);
-    std::string deck = cellchar::leakage_deck(cells, claims, corner,
-                                              pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice");
+    std::string deck = cellchar::leakage_deck(cells, claims, corner, models_path());
     std::string folder = fs::absolute(options.work + "/" + corner.name + "/leakage").string();
-    std::string log = cellchar::run_leakage_deck(deck, folder, pdk_root() + "/sky130A/libs.tech/ngspice/spinit");
+    std::string log = cellchar::run_ngspice(deck, folder, "leakage", spinit_path());
     auto watts = cellchar::parse_leakage_log(log, claims.size(), folder);
     for (std::size_t index = 0; index < claims.size(); ++index)
         std::printf("%s %s: Liberty %.5g pW, operating point %.5g pW\n", claims[index].cell.c_str(),

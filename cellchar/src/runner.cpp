@@ -30,37 +30,45 @@ void write_file(const std::string& path, const std::string& text)
     fs::rename(temporary, target);
 }
 
+std::string run_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
+                        const std::string& spinit, const std::string& ngspice)
+{
+    fs::create_directories(folder);
+    fs::path log_path = fs::path(folder) / (deck + ".log");
+    fs::remove(log_path);
+
+    // the kit's models expect its own settings (ngbehavior=hsa), which ngspice reads only from a file
+    fs::path settings = fs::path(folder) / ".spiceinit";
+    fs::remove(settings);
+    if (!spinit.empty()) {
+        if (!fs::exists(spinit))
+            throw CharError("CC-082", folder + ": no ngspice settings at " + spinit);
+        fs::copy_file(spinit, settings);
+    }
+    write_file((fs::path(folder) / (deck + ".sp")).string(), text);
+
+    std::string command = "cd '" + folder + "' && " + ngspice + " -b " + deck + ".sp > " + deck + ".log 2>&1";
+    int status = std::system(command.c_str());
+
+    std::ifstream file(log_path);
+    std::stringstream log;
+    log << file.rdbuf();
+    if (status != 0) {
+        std::string all = log.str();
+        std::string tail = all.size() > 600 ? all.substr(all.size() - 600) : all;
+        throw CharError("CC-081", folder + ": ngspice exited with status " + std::to_string(status)
+                                      + ", its log ends:\n" + tail);
+    }
+    return log.str();
+}
+
 Outcome run_job(const Job& job, const std::string& ngspice)
 {
     Outcome outcome;
     auto start = std::chrono::steady_clock::now();
     try {
-        fs::create_directories(job.folder);
-        fs::remove(fs::path(job.folder) / "ngspice.log");
-
-        // the kit's models expect its own settings (ngbehavior=hsa), which ngspice reads only from a file
-        fs::path settings = fs::path(job.folder) / ".spiceinit";
-        fs::remove(settings);
-        if (!job.spinit.empty()) {
-            if (!fs::exists(job.spinit))
-                throw CharError("CC-082", job.folder + ": no ngspice settings at " + job.spinit);
-            fs::copy_file(job.spinit, settings);
-        }
-        write_file((fs::path(job.folder) / "deck.sp").string(), write_deck(job));
-
-        std::string command = "cd '" + job.folder + "' && " + ngspice + " -b deck.sp > ngspice.log 2>&1";
-        int status = std::system(command.c_str());
-
-        std::ifstream file(fs::path(job.folder) / "ngspice.log");
-        std::stringstream log;
-        log << file.rdbuf();
-        if (status != 0) {
-            std::string text = log.str();
-            std::string tail = text.size() > 600 ? text.substr(text.size() - 600) : text;
-            throw CharError("CC-081", job.folder + ": ngspice exited with status " + std::to_string(status)
-                                          + ", its log ends:\n" + tail);
-        }
-        outcome.results = parse_results(job, log.str());
+        std::string log = run_ngspice(write_deck(job), job.folder, "deck", job.spinit, ngspice);
+        outcome.results = parse_results(job, log);
         outcome.ok = true;
     } catch (const std::exception& error) {
         outcome.message = error.what();

@@ -14,7 +14,12 @@ struct Outcome {
     double seconds = 0;
 };
 
-// writes the job's deck into its folder, runs ngspice there and reads what it printed
+// writes DECK.sp into the folder, with the kit's settings file copied as .spiceinit unless spinit is empty,
+// runs ngspice there and returns what it printed to DECK.log; a non-zero exit fails naming the folder
+std::string run_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
+                        const std::string& spinit, const std::string& ngspice = "ngspice");
+
+// runs the job's deck in its folder and reads its results
 Outcome run_job(const Job& job, const std::string& ngspice = "ngspice");
 
 // the jobs on a pool of workers, outcomes in the order of the jobs

@@ -12,6 +12,7 @@
 #include "support.hpp"
 #include "leakage_check.hpp"
 #include "liberty_reader.hpp"
+#include "runner.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using cellchar::CharError;
@@ -172,7 +173,7 @@ TEST_CASE("the operating points match the tt Liberty's four states and catch two
     claims.insert(claims.end(), swapped.begin(), swapped.end());
     std::string folder = (std::filesystem::temp_directory_path() / "cellchar_test_leakage_check").string();
     std::string deck = cellchar::leakage_deck({dlrtp_1()}, claims, {"tt_025C_1v80", "tt", 1.8, 25}, models());
-    std::string log = cellchar::run_leakage_deck(deck, folder, pdk_root() + "/sky130A/libs.tech/ngspice/spinit");
+    std::string log = cellchar::run_ngspice(deck, folder, "leakage", pdk_root() + "/sky130A/libs.tech/ngspice/spinit");
     auto watts = cellchar::parse_leakage_log(log, claims.size(), folder);
 
     CHECK(cellchar::leakage_mismatches(good, {watts.begin(), watts.begin() + 4}).empty());
