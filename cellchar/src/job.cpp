@@ -15,8 +15,22 @@ namespace cellchar {
 
 namespace {
 
-// full-swing ramp of a straight edge whose 20 to 80% time is the Liberty transition
-constexpr double kRampPerTransition = 1.0 / 0.6;
+// full-swing ramp, in seconds, of a straight edge whose 20 to 80% time is the Liberty transition in ns
+double ramp_of(double transition_ns)
+{
+    return transition_ns * 1e-9 / 0.6;
+}
+
+// the names under which the control block prints a search's result
+std::string constraint_id(std::size_t index, std::size_t i, std::size_t j)
+{
+    return "c" + std::to_string(index) + "_" + std::to_string(i) + "_" + std::to_string(j);
+}
+
+std::string pulse_id(std::size_t index, std::size_t i)
+{
+    return "p" + std::to_string(index) + "_" + std::to_string(i);
+}
 
 // each transient runs this far beyond the times it measures, and saves from one largest step more before
 // them, because the first point saved can lie a whole step after tstart
@@ -143,7 +157,7 @@ std::vector<DelayRun> delay_runs(const Job& job)
         const auto& steps = job.description.delays[arc].steps;
         for (std::size_t i = 0; i < job.grids.transition.size(); ++i)
             for (std::size_t j = 0; j < job.grids.load.size(); ++j) {
-                DelayRun run{arc, i, j, job.grids.transition[i] * 1e-9 * kRampPerTransition,
+                DelayRun run{arc, i, j, ramp_of(job.grids.transition[i]),
                              job.grids.load[j] * 1e-12, 0, 0};
                 double step = step_length(job.timing, run.load);
                 run.edge = (steps.size() - 1) * step;
@@ -171,7 +185,7 @@ std::vector<CapacitanceRun> capacitance_runs(const Job& job)
     double step = step_length(job.timing, load);
     for (std::size_t state = 0; state < job.description.capacitances.size(); ++state)
         for (std::size_t k = 0; k < job.grids.power_transition.size(); ++k) {
-            CapacitanceRun run{state, k, job.grids.power_transition[k] * 1e-9 * kRampPerTransition, load, 0, 0, 0};
+            CapacitanceRun run{state, k, ramp_of(job.grids.power_transition[k]), load, 0, 0, 0};
             run.rise = job.description.capacitances[state].steps.size() * step;
             run.fall = run.rise + run.ramp + step;
             run.stop = run.fall + run.ramp + step;
@@ -388,7 +402,7 @@ std::vector<Search> searches(const Job& job)
         bool later = constraint.timing_type.rfind("hold", 0) == 0 || constraint.timing_type.rfind("removal", 0) == 0;
         for (auto [i, j] : snake(job.grids.related_transition.size(), job.grids.constrained_transition.size())) {
             Search search;
-            search.id = "c" + std::to_string(index) + "_" + std::to_string(i) + "_" + std::to_string(j);
+            search.id = constraint_id(index, i, j);
             search.pin = constraint.pin;
             search.related = constraint.related;
             search.output = constraint.output;
@@ -396,8 +410,8 @@ std::vector<Search> searches(const Job& job)
             search.later_is_value = later;
             search.load = load;
             search.waves = preamble(job, constraint.steps, step);
-            search.related_ramp = job.grids.related_transition[i] * 1e-9 * kRampPerTransition;
-            search.ramp = job.grids.constrained_transition[j] * 1e-9 * kRampPerTransition;
+            search.related_ramp = ramp_of(job.grids.related_transition[i]);
+            search.ramp = ramp_of(job.grids.constrained_transition[j]);
             search.base_level = search.waves.level.at(constraint.pin);
             search.related_level = search.waves.level.at(constraint.related);
             search.start = search.waves.end - kTail;
@@ -411,14 +425,14 @@ std::vector<Search> searches(const Job& job)
         const Pulse& pulse = job.description.pulses[index];
         for (std::size_t i = 0; i < job.grids.pulse_transition.size(); ++i) {
             Search search;
-            search.id = "p" + std::to_string(index) + "_" + std::to_string(i);
+            search.id = pulse_id(index, i);
             search.pin = pulse.pin;
             search.output = pulse.output;
             search.expect = pulse.expect;
             search.pulse = true;
             search.load = load;
             search.waves = preamble(job, pulse.steps, step);
-            search.ramp = job.grids.pulse_transition[i] * 1e-9 * kRampPerTransition;
+            search.ramp = ramp_of(job.grids.pulse_transition[i]);
             search.base_level = search.waves.level.at(pulse.pin);
             search.start = search.waves.end - kTail;
             search.first = search.waves.end + search.ramp / 2 + kTail;
@@ -888,7 +902,7 @@ CellResults parse_results(const Job& job, const std::string& log)
         Table& table = results.constraints[constraint_tables.at(key)].value;
         for (std::size_t i = 0; i < job.grids.related_transition.size(); ++i)
             for (std::size_t j = 0; j < job.grids.constrained_transition.size(); ++j) {
-                std::string id = "c" + std::to_string(index) + "_" + std::to_string(i) + "_" + std::to_string(j);
+                std::string id = constraint_id(index, i, j);
                 table.values[i][j] = worst_of({table.values[i][j], search_value(id, constraint.line)});
             }
     }
@@ -910,7 +924,7 @@ CellResults parse_results(const Job& job, const std::string& log)
         Table& table = results.pulses[pulse_tables.at(key)].value;
         for (std::size_t i = 0; i < job.grids.pulse_transition.size(); ++i)
             table.values[i][0] = worst_of({table.values[i][0],
-                                           search_value("p" + std::to_string(index) + "_" + std::to_string(i),
+                                           search_value(pulse_id(index, i),
                                                         pulse.line)});
     }
     return results;

@@ -49,18 +49,16 @@ public:
         line("index_1 (" + list(table.index_1) + ");");
         if (!table.index_2.empty())
             line("index_2 (" + list(table.index_2) + ");");
+        // a one-index table keeps one value a row and is written as one list
         std::string rows;
-        for (std::size_t row = 0; row < table.values.size(); ++row) {
-            std::vector<double> values = table.values[row];
-            if (table.index_2.empty())
-                values.resize(1);
-            rows += (row == 0 ? "" : ", \\\n" + std::string(4 * depth_ + 8, ' ')) + list(values);
-        }
         if (table.index_2.empty()) {
             std::vector<double> column;
             for (const auto& row : table.values)
                 column.push_back(row.at(0));
             rows = list(column);
+        } else {
+            for (std::size_t row = 0; row < table.values.size(); ++row)
+                rows += (row == 0 ? "" : ", \\\n" + std::string(4 * depth_ + 8, ' ')) + list(table.values[row]);
         }
         line("values (" + rows + ");");
         close();
@@ -79,6 +77,24 @@ const char* kConstraintTemplate = "constraint_template";
 const char* kPulseTemplate = "pulse_template";
 const char* kOutputPowerTemplate = "output_power_template";
 const char* kInputPowerTemplate = "input_power_template";
+
+struct TemplateIndex {
+    const char* variable = nullptr;
+    std::vector<double> values;
+};
+
+void write_template(Writer& writer, const char* group, const char* name, const TemplateIndex& first,
+                    const TemplateIndex& second = {})
+{
+    writer.open(std::string(group) + " (\"" + name + "\")");
+    writer.attribute("variable_1", first.variable);
+    if (second.variable)
+        writer.attribute("variable_2", second.variable);
+    writer.line("index_1 (" + list(first.values) + ");");
+    if (second.variable)
+        writer.line("index_2 (" + list(second.values) + ");");
+    writer.close();
+}
 
 void write_header(Writer& writer, const std::string& library, const Corner& corner, const Grids& grids)
 {
@@ -118,32 +134,16 @@ void write_header(Writer& writer, const std::string& library, const Corner& corn
     writer.line("voltage_map (\"VPB\", " + number(corner.vdd) + ");");
     writer.line("voltage_map (\"VNB\", 0);");
 
-    writer.open(std::string("lu_table_template (\"") + kDelayTemplate + "\")");
-    writer.attribute("variable_1", "input_net_transition");
-    writer.attribute("variable_2", "total_output_net_capacitance");
-    writer.line("index_1 (" + list(grids.transition) + ");");
-    writer.line("index_2 (" + list(grids.load) + ");");
-    writer.close();
-    writer.open(std::string("lu_table_template (\"") + kConstraintTemplate + "\")");
-    writer.attribute("variable_1", "related_pin_transition");
-    writer.attribute("variable_2", "constrained_pin_transition");
-    writer.line("index_1 (" + list(grids.related_transition) + ");");
-    writer.line("index_2 (" + list(grids.constrained_transition) + ");");
-    writer.close();
-    writer.open(std::string("lu_table_template (\"") + kPulseTemplate + "\")");
-    writer.attribute("variable_1", "related_pin_transition");
-    writer.line("index_1 (" + list(grids.pulse_transition) + ");");
-    writer.close();
-    writer.open(std::string("power_lut_template (\"") + kOutputPowerTemplate + "\")");
-    writer.attribute("variable_1", "input_transition_time");
-    writer.attribute("variable_2", "total_output_net_capacitance");
-    writer.line("index_1 (" + list(grids.transition) + ");");
-    writer.line("index_2 (" + list(grids.load) + ");");
-    writer.close();
-    writer.open(std::string("power_lut_template (\"") + kInputPowerTemplate + "\")");
-    writer.attribute("variable_1", "input_transition_time");
-    writer.line("index_1 (" + list(grids.power_transition) + ");");
-    writer.close();
+    write_template(writer, "lu_table_template", kDelayTemplate, {"input_net_transition", grids.transition},
+                   {"total_output_net_capacitance", grids.load});
+    write_template(writer, "lu_table_template", kConstraintTemplate,
+                   {"related_pin_transition", grids.related_transition},
+                   {"constrained_pin_transition", grids.constrained_transition});
+    write_template(writer, "lu_table_template", kPulseTemplate, {"related_pin_transition", grids.pulse_transition});
+    write_template(writer, "power_lut_template", kOutputPowerTemplate, {"input_transition_time", grids.transition},
+                   {"total_output_net_capacitance", grids.load});
+    write_template(writer, "power_lut_template", kInputPowerTemplate,
+                   {"input_transition_time", grids.power_transition});
 }
 
 void write_supplies(Writer& writer)
