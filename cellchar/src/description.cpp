@@ -7,22 +7,11 @@
 
 #include "error.hpp"
 #include "leakage_check.hpp"
+#include "netlist/words.hpp"
 
 namespace cellchar {
 
 namespace {
-
-std::vector<std::string> words_of(std::string line)
-{
-    auto hash = line.find('#');
-    if (hash != std::string::npos)
-        line.erase(hash);
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    for (std::string word; stream >> word;)
-        words.push_back(word);
-    return words;
-}
 
 class LineReader {
 public:
@@ -172,7 +161,7 @@ Description parse_description(const std::string& text, const std::string& cell, 
     int number = 0;
     while (std::getline(stream, raw)) {
         ++number;
-        auto words = words_of(raw);
+        auto words = netlist::words_of(raw);
         if (words.empty())
             continue;
         LineReader line(cell, file, number, words);

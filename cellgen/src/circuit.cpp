@@ -6,7 +6,7 @@
 #include <sstream>
 
 #include "error.hpp"
-#include "words.hpp"
+#include "netlist/words.hpp"
 #include "netlist/spice.hpp"
 
 namespace cellgen {
@@ -126,7 +126,7 @@ LayoutSpec read_layout_spec(const std::string& path, const std::string& cell) {
     int number = 0;
     while (std::getline(in, line)) {
         ++number;
-        std::vector<std::string> tokens = words_of(line);
+        std::vector<std::string> tokens = netlist::words_of(line);
         if (tokens.empty()) continue;
 
         std::string where = cell + ": layout file " + path + ":" + std::to_string(number);

@@ -5,7 +5,7 @@
 #include <sstream>
 
 #include "error.hpp"
-#include "words.hpp"
+#include "netlist/words.hpp"
 
 namespace cellgen {
 
@@ -33,7 +33,7 @@ Tech Tech::load(const std::string& path) {
     int number_of_line = 0;
     while (std::getline(in, line)) {
         ++number_of_line;
-        std::vector<std::string> tokens = words_of(line);
+        std::vector<std::string> tokens = netlist::words_of(line);
         if (tokens.empty()) continue;
 
         std::string where = path + ":" + std::to_string(number_of_line);

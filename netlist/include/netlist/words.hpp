@@ -4,9 +4,9 @@
 #include <string>
 #include <vector>
 
-namespace cellgen {
+namespace netlist {
 
-// the blank-separated words of a line of the generator's own text files, less any '#' comment
+// the blank-separated words of a line of the project's own text files, less any '#' comment
 inline std::vector<std::string> words_of(std::string line) {
     auto hash = line.find('#');
     if (hash != std::string::npos) line.erase(hash);
@@ -16,4 +16,4 @@ inline std::vector<std::string> words_of(std::string line) {
     return words;
 }
 
-}  // namespace cellgen
+}  // namespace netlist
