@@ -87,11 +87,11 @@ The kit's models expect ngspice's HSPICE compatibility (``ngbehavior=hsa``), whi
 Runs
 ----
 
-One ngspice process runs every measurement of a cell at a corner in the control block of one deck, so the kit's models load once. Its folder is build/char/CORNER/CELL and holds deck.sp, .spiceinit and ngspice.log, so any run can be repeated with ``ngspice -b deck.sp`` in that folder. A pool of ``-j N`` workers runs the jobs, each ngspice on one thread.
+One ngspice process runs every measurement of a cell at a corner in the control block of one deck, so the kit's models load once. Its folder is build/char/CORNER/CELL and holds deck.sp, .spiceinit and deck.log, so any run can be repeated with ``ngspice -b deck.sp`` in that folder. A pool of ``-j N`` workers runs the jobs, each ngspice on one thread.
 
 The control block prints one ``cellchar`` line per result. A run fails, naming its folder, on any ngspice error, a failed measure, a line that does not parse, a missing or repeated result, an output that did not settle, a state that did not hold, or more transients than its loops allow. No Liberty file is written unless every job has passed.
 
 Checks
 ------
 
-``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own, one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. Both run on the committed views in ``make check`` (``make test-models``).
+``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own (build/char/CORNER/leakage/leakage.sp), one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. Both run on the committed views in ``make check`` (``make test-models``).
