@@ -3,7 +3,7 @@ NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := ifk_ll__dlrtp_1
+CELLS := ifk_ll__dlrtp_1 ifk_ll__dlrtn_1
 
 CMAKE_BUILD := build/cmake
 CELLGEN := $(CMAKE_BUILD)/cellgen/cellgen

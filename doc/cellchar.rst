@@ -51,6 +51,9 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
    * - leakage
      - WHEN : LEVELS | NODE=LEVEL...
      - a sleep state, its input levels and the levels of its storage nodes
+   * - hold
+     - WHEN : STEPS
+     - the one sleep state that is also written by edges and held for 1 ms, whose steps must end at that state's input levels
 
 Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name.
 
@@ -78,7 +81,9 @@ Methods
    * - pin capacitance
      - charge drawn from the input's source over its rising and falling ramps, divided by the supply, averaged over the pin's states and the power transitions
    * - leakage
-     - an operating point of each sleep state at gmin 1e-17 S with .nodeset on its storage nodes. Each node must lie within 10% of the supply from its level, and the power, summed over every source, must move by less than 1% at gmin 1e-18 S. cell_leakage_power is the mean over the sleep states.
+     - the operating point of each sleep state at gmin 1e-17 S, with .nodeset on its storage nodes at their levels. Every state of every cell at a corner is solved side by side in one deck, each on its own sources. Each node must lie within 10% of the supply from its level, and the power, summed over the state's sources, must be above zero and move by less than 1% at gmin 1e-18 S. cell_leakage_power is the mean over the sleep states.
+   * - hold
+     - the ``hold`` state written by edges and held for 1 ms with time steps of at most 1 us. The mean power over the last 0.1 ms must lie within 5% of the same state's operating point, and its storage nodes within 10% of the supply from their levels. A 2 us hold does not serve, because the node between two off nfets is still far from its final voltage. On ifk_ll__dlrtp_1 at tt_025C_1v80 the supply current read 8.57 pA after 2 us against 2.52 pA at the operating point.
    * - internal power
      - energy from VPWR over the measured window, less the leakage current before the edge times the window and, for a rising output, the load's C V^2. Input pin tables come from the capacitance states.
 
@@ -89,7 +94,9 @@ Runs
 
 One ngspice process runs every measurement of a cell at a corner in the control block of one deck, so the kit's models load once. Its folder is build/char/CORNER/CELL and holds deck.sp, .spiceinit and deck.log, so any run can be repeated with ``ngspice -b deck.sp`` in that folder. A pool of ``-j N`` workers runs the jobs, each ngspice on one thread.
 
-The control block prints one ``cellchar`` line per result. A run fails, naming its folder, on any ngspice error, a failed measure, a line that does not parse, a missing or repeated result, an output that did not settle, a state that did not hold, or more transients than its loops allow. No Liberty file is written unless every job has passed.
+The control block prints one ``cellchar`` line per result. A run fails, naming its folder, on any ngspice error, a failed measure, a line that does not parse, a missing or repeated result, an output that did not settle, a state that did not hold, or more transients than its loops allow. An ngspice error inside a constraint or pulse search, such as a relaxed trial whose output never moves, fails naming the search and its line in the timing description. No Liberty file is written unless every job has passed.
+
+The sleep states of every cell at a corner are solved in one more job, in build/char/CORNER/sleep, beside the cells' own decks, so that the models load once a corner for all of them. ngspice 45 reports a failed operating point in many ways (source stepping failed, the operating point could not be simulated, simulations aborted), and after source stepping fails it tries a transient operating point, which can leave a floating node wherever its capacitors put it. Any of these discards the whole deck, and no figure is read from it. The states are then solved one to a deck, in sleep/alone/CELL_K. A state whose own point fails is solved once with ``rshunt`` = 1e15 ohm, and every node of that solution, less the models' internal nodes, starts a second deck without rshunt (sleep/seeded/CELL_K), which gives the figure. The shunted point is never reported, because ngspice also shunts the models' internal nodes, which moved ifk_ll__dlrtp_1's stored-0 figure by 3.4% at tt_025C_1v80. A state that settles in the other value side by side is solved again on its own, and the run fails, naming the cell and state, if it settles wrong again or if no deck solves it. Each figure printed by ``cellchar liberty`` names the route that gave it (joint, alone or seeded).
 
 Checks
 ------

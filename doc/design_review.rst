@@ -38,7 +38,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - medium
      - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
      - gmin is 1e-17 S in every leakage simulation and in ``[spice] options`` of the sign-off configuration, and each result must move by less than 1% at 1e-18 S.
-     - The gmin check of every characterisation run (a state that moves by 1% or more fails it) and the cellchar case "a leakage figure that moves just past 1% at the smaller gmin fails". The leakage bench's own check comes with the bench (``plan:review-R5``).
+     - The gmin check of every characterisation run (a state that moves by 1% or more fails it) and the cellchar case "a figure that moves just past 1% at the smaller gmin fails and one just under passes in both directions". The leakage bench's own check comes with the bench (``plan:review-R5``).
    * - R6
      - medium
      - A removal time of 0.18 ps on dlrtp_1, found with a 1 ps bisection step, lies outside the window in which signoff requires the cell to work at the value and fail 30% short of it.
@@ -82,5 +82,45 @@ A second review found two cases by reading the plan. Each was checked with the s
    * - 2
      - dlrtp_1 closed and storing 1 gets a RESET_B low pulse slightly longer than the RESET_B-to-Q delay. Q falls, the storage loop has not flipped, and Q returns to 1 when RESET_B rises. Liberty gives no RESET_B pulse width.
      - The sequence does not occur in this circuit. RESET_B pulls the storage node high directly and opens the foot of the feedback stage, so the least pulse that clears the latch (185 ps at tt_025C_1v80, 286 ps at ss_100C_1v60) is shorter than the RESET_B-to-Q fall delay (224 ps and 370 ps). A pulse just under the least width takes Q down to 1.33 V and 1.14 V and lets it recover, so it never crosses half the supply. Liberty still needs the limit, and the characteriser will search RESET_B low as a pulse width on dlrtp and dlrtn, with the latch closed and storing 1, and check the stored value after release.
-     - benches/dlrtp_reset_pulse.sp on the schematic, with 100 ps input ramps and a 5 fF load, run by benches/dlrtp_run.sh at both corners. ifk_ll__dlrtp_1's Liberty carries the limit (``pulse RESET_B fall Q fall`` in its timing description), which signoff arcs checks. dlrtn_1's is ``plan:review-second-2``.
+     - benches/dlrtp_reset_pulse.sp on the schematic, with 100 ps input ramps and a 5 fF load, run by benches/dlrtp_run.sh at both corners. Both latches' Liberty files carry the limit at both corners (``pulse RESET_B fall Q fall`` in their timing descriptions, closed and storing 1 with D at 1 and at 0), which signoff arcs checks. The cellchar cases "a RESET_B pulse just short of the clearing width leaves the stored 1, so the search settles above it" and "a RESET_B pulse just past the clearing width clears, and the reported width lies within the last bracket" run the search on ideal latches whose clearing width is 330 ps by construction, one of which drops Q at once and lets it recover, so that only the check after release tells the pulses apart.
 
+
+Review of the changes after the first cell
+------------------------------------------
+
+After the first cell, the plan changed its leakage physics, added a convergence fallback for the leakage figures, moved the ICG fault and built the routed block from the two latches onward. A review of those changes worked five cases (S1 to S5) with short ngspice runs on the kit's tt models and on the extracted ifk_ll__dlrtp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - dlrtp_1 at tt_025C_1v80, stored 0 with D pulsed after GATE fell. After a 2 us hold the stack node B1 is still at -0.18 V and the supply current reads 8.57 pA against 2.52 pA from the operating point, so a 5% agreement with a short transient fails on a correct cell. After 1 ms it reads 2.53 pA.
+     - The figure is the operating point. Once per cell and corner it is compared, within 5%, with the mean supply power over the last 0.1 ms of a transient that writes one sleep state by edges and holds it for 1 ms (the ``hold`` line of the timing description).
+     - The hold of every characterisation run (CC-064 fails it). The cellchar cases "a hold just past 5% from the operating point fails, above it and below it" and, against a hand value, the hold power of the ideal hold_dip cell in "an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip".
+   * - S2
+     - medium
+     - rshunt = 1e15 ohm moved dlrtp_1's stored-0 figure from 2.518 to 2.603 pA (3.4%), because ngspice also shunts the models' internal nodes.
+     - A shunted operating point only seeds a second point without rshunt, which gives the figure. No shunted figure is reported.
+     - The cellchar case "a state whose lone point fails takes its figure from the second point seeded by the rshunt solution", whose figure matches the same state solved from good starting values and differs by more than 10% from the shunted one.
+   * - S3
+     - medium
+     - rshunt is global, so one stuck state in a deck of every state would put every figure of that corner under the shunt. A state started in the wrong value stayed there with and without rshunt.
+     - cellchar solves every sleep state of a corner side by side and, where that point does not converge, solves each state in a deck of its own. A state that settles in the other value is solved again alone with starting values on its storage nodes, and fails the run if it settles wrong again.
+     - The cellchar cases "a joint deck that does not converge sends every state to a deck of its own", "a state that no deck solves fails the run naming its cell and state and the folder" and "a state that settles at the other value fails the state check in a deck of its own naming it". In every characterisation run so far, all sleep states of both latches at both corners converged side by side.
+   * - S4
+     - medium
+     - In lef/ifk_ll__dlrtp_1.lef, D's and RESET_B's landings each overlap the cell's own met1, so each has one free landing where the row template asks for two. OpenROAD still reaches them, and signoff's routed check asks only for DRC and LVS.
+     - cellgen keeps other nets' met1 and mcon off two landings of every pin, and a cellgen test checks every pin of every cell.
+     - Not built yet (``plan:review-S4``), with the cellgen repair that must land before the routed block.
+   * - S5
+     - low
+     - The nfet's drain-to-bulk current is about 10 fA at W = 0.42 um, at 25 and 100 degC, not below 5 fA, so stacking nfets removes at most a fifth of their 25 degC leakage.
+     - The architecture's figure is corrected, and the leakage sweep reports it for each model bin.
+     - The leakage sweep (``plan:leakage-sweep``).

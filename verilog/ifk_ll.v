@@ -44,3 +44,47 @@ module ifk_ll__dlrtp_1 (
     endspecify
 
 endmodule
+
+module ifk_ll__dlrtn_1 (
+    Q,
+    D,
+    GATE_N,
+    RESET_B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+
+    output Q;
+    input  D;
+    input  GATE_N;
+    input  RESET_B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+
+    reg state;
+
+    always @* begin
+        if (!RESET_B)
+            state = 1'b0;
+        else if (!GATE_N)
+            state = D;
+    end
+
+    assign Q = state;
+
+    specify
+        (negedge GATE_N => (Q +: D)) = (0.4060, 0.4743);
+        (D => Q) = (0.2932, 0.5427);
+        (RESET_B => Q) = (0.3006, 0.3365);
+        $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1240);
+        $setuphold(posedge GATE_N, negedge D, 0.4480, -0.3520);
+        $recrem(posedge RESET_B, posedge GATE_N, 0.1680, -0.1360);
+        $width(negedge GATE_N, 0.3880);
+        $width(negedge RESET_B, 0.2280);
+    endspecify
+
+endmodule

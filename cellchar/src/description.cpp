@@ -246,6 +246,15 @@ Description parse_description(const std::string& text, const std::string& cell, 
                 state.nodes.emplace_back(node.pin, node.level);
             }
             description.leakages.push_back(std::move(state));
+        } else if (keyword == "hold") {
+            HoldState state;
+            state.line = number;
+            state.when = line.word("when condition");
+            line.colon();
+            state.steps = line.steps();
+            if (!description.holds.empty())
+                line.fail("CC-014", "a cell has one hold state");
+            description.holds.push_back(std::move(state));
         } else {
             line.fail("CC-001", "unknown keyword '" + keyword + "'");
         }
@@ -393,6 +402,19 @@ void bind(Description& description, const std::vector<std::string>& ports)
             same = state.nodes[k].first == first[k].first;
         if (!same)
             fail_at(description, state.line, "CC-029", "every leakage state must name the same nodes in one order");
+    }
+
+    for (const auto& hold : description.holds) {
+        auto levels = replay(description, hold.steps, hold.line);
+        auto state = std::find_if(description.leakages.begin(), description.leakages.end(),
+                                  [&](const LeakageState& leakage) { return leakage.when == hold.when; });
+        if (state == description.leakages.end())
+            fail_at(description, hold.line, "CC-014", "'" + hold.when + "' is no leakage state of the cell");
+        for (const auto& assignment : state->inputs)
+            if (levels.at(assignment.pin) != assignment.level)
+                fail_at(description, hold.line, "CC-014",
+                        "the steps leave " + assignment.pin + " at " + std::to_string(levels.at(assignment.pin))
+                            + ", not at the level of '" + hold.when + "'");
     }
 }
 

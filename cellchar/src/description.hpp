@@ -65,6 +65,14 @@ struct LeakageState {
     int line = 0;
 };
 
+// a sleep state written by edges and held for a long transient, against the operating point of the leakage
+// state of the same name
+struct HoldState {
+    std::string when;
+    std::vector<Step> steps;
+    int line = 0;
+};
+
 struct Description {
     std::string cell;
     std::string file;
@@ -79,6 +87,7 @@ struct Description {
     std::vector<Pulse> pulses;
     std::vector<CapacitanceState> capacitances;
     std::vector<LeakageState> leakages;
+    std::vector<HoldState> holds;                        // none, or one
 
     bool is_output(const std::string& pin) const;
     bool is_clock(const std::string& pin) const;

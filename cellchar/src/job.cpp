@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <set>
 #include <sstream>
@@ -67,15 +68,6 @@ std::string probe_of(const Description& description, const std::string& node)
     if (std::find(description.ports.begin(), description.ports.end(), node) != description.ports.end())
         return lower(node);
     return "xdut." + lower(node);
-}
-
-std::string param_of(const std::string& node)
-{
-    std::string name = "ns_" + lower(node);
-    for (char& c : name)
-        if (!std::isalnum(static_cast<unsigned char>(c)))
-            c = '_';
-    return name;
 }
 
 double step_length(const Timing& timing, double load)
@@ -308,7 +300,8 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
 void emit_search(std::ostringstream& deck, const Job& job, const Search& search, bool first)
 {
     const Timing& timing = job.timing;
-    deck << "* search " << search.id << "\n";
+    deck << "* search " << search.id << "\n"
+         << "echo cellchar begin " << search.id << "\n";
     deck << search.waves.alter_all(job, {search.pin, search.related}) << "alter " << load_of(search.output) << " "
          << format_number(search.load) << "\n";
     if (first)
@@ -466,10 +459,24 @@ double least_of(const std::vector<double>& values)
     return *std::min_element(values.begin(), values.end());
 }
 
+void check_hold(const Job& job, const HoldFigure& hold, const std::vector<LeakageFigure>& leakages)
+{
+    auto state = std::find_if(leakages.begin(), leakages.end(),
+                              [&](const LeakageFigure& figure) { return figure.when == hold.when; });
+    std::string where = job.description.cell + " at " + job.corner.name + ": ";
+    if (state == leakages.end())
+        throw CharError("CC-064", where + "no operating point for the hold state " + hold.when);
+    if (!(state->power > 0) || std::fabs(hold.power - state->power) > job.timing.hold_tolerance * state->power)
+        throw CharError("CC-064", where + hold.when + " draws " + format_number(hold.power)
+                                      + " W at the end of a " + format_number(job.timing.hold_time)
+                                      + " s hold, against " + format_number(state->power)
+                                      + " W from its operating point");
+}
+
 int transient_limit(const Job& job)
 {
     int cap = 2 + 2 * job.timing.widen_limit + job.timing.bisect_limit;
-    int count = static_cast<int>(delay_runs(job).size() + capacitance_runs(job).size());
+    int count = static_cast<int>(delay_runs(job).size() + capacitance_runs(job).size() + job.description.holds.size());
     for (const auto& search : searches(job))
         count += cap + (search.expect != Expect::keep ? 1 : 0);
     return count;
@@ -489,11 +496,6 @@ std::string write_deck(const Job& job)
          << ".temp " << format_number(job.corner.temp) << "\n";
 
     // sources, cell and loads
-    const auto& nodes = description.leakages.front().nodes;
-    deck << ".param";
-    for (const auto& [node, level] : nodes)
-        deck << " " << param_of(node) << "=0";
-    deck << "\n";
     deck << "vvpwr vpwr 0 " << format_number(vdd) << "\n"
          << "vvgnd vgnd 0 0\n";
     for (const auto& pin : description.inputs)
@@ -504,44 +506,8 @@ std::string write_deck(const Job& job)
     deck << " " << description.cell << "\n";
     for (const auto& [pin, function] : description.functions)
         deck << load_of(pin) << " " << lower(pin) << " 0 1e-15\n";
-    deck << ".nodeset";
-    for (const auto& [node, level] : nodes)
-        deck << " v(" << probe_of(description, node) << ")={" << param_of(node) << "}";
-    deck << "\n";
-
     deck << ".control\n"
          << "set num_threads=1\n";
-
-    // leakage: each state's operating point, then again at the smaller gmin
-    for (std::size_t index = 0; index < description.leakages.size(); ++index) {
-        const LeakageState& state = description.leakages[index];
-        deck << "* leakage " << state.when << "\n";
-        for (const auto& [node, level] : state.nodes)
-            deck << "alterparam " << param_of(node) << "=" << format_number(level * vdd) << "\n";
-        deck << "reset\n";
-        for (const auto& assignment : state.inputs)
-            deck << "alter @" << source_of(assignment.pin) << "[pwl] = [ 0 " << format_number(assignment.level * vdd)
-                 << " 1 " << format_number(assignment.level * vdd) << " ]\n";
-        for (int pass = 0; pass < 2; ++pass) {
-            double gmin = pass == 0 ? timing.gmin : timing.gmin_check;
-            deck << "option gmin=" << format_number(gmin) << "\n"
-                 << "op\n"
-                 << "let i_vpwr = i(vvpwr)\n";
-            std::string line = "echo cellchar leakage " + std::to_string(index) + " " + std::to_string(pass)
-                               + " $&i_vpwr";
-            for (const auto& pin : description.inputs) {
-                deck << "let i_" << lower(pin) << " = i(" << source_of(pin) << ")\n";
-                line += " $&i_" + lower(pin);
-            }
-            for (std::size_t k = 0; k < state.nodes.size(); ++k) {
-                deck << "let node_" << k << " = v(" << probe_of(description, state.nodes[k].first) << ")\n";
-                line += " $&node_" + std::to_string(k);
-            }
-            deck << line << "\n"
-                 << "destroy all\n";
-        }
-        deck << "option gmin=" << format_number(timing.gmin) << "\n";
-    }
 
     // delay, slew and energy tables
     for (const auto& run : delay_runs(job)) {
@@ -613,6 +579,34 @@ std::string write_deck(const Job& job)
         previous = group;
     }
 
+    // the hold state: written by edges, then the mean supply power over the end of a long hold
+    for (const auto& hold : description.holds) {
+        double load = job.grids.load.at(0) * 1e-12;
+        Waves waves = preamble(job, hold.steps, step_length(timing, load));
+        double stop = waves.end + timing.hold_time;
+        double from = stop - timing.hold_window;
+        deck << "* hold " << hold.when << "\n" << waves.alter_all(job);
+        for (const auto& [pin, function] : description.functions)
+            deck << "alter " << load_of(pin) << " " << format_number(load) << "\n";
+        deck << "tran " << format_number(timing.hold_step) << " " << format_number(stop) << " 0 "
+             << format_number(timing.hold_step) << "\n"
+             << "meas tran m_vpwr avg i(vvpwr) from=" << format_number(from) << " to=" << format_number(stop) << "\n";
+        std::string line = "echo cellchar hold $&m_vpwr";
+        for (const auto& pin : description.inputs) {
+            deck << "meas tran m_" << lower(pin) << " avg i(" << source_of(pin) << ") from=" << format_number(from)
+                 << " to=" << format_number(stop) << "\n";
+            line += " $&m_" + lower(pin);
+        }
+        const auto& nodes = description.leakages.front().nodes;
+        for (std::size_t k = 0; k < nodes.size(); ++k) {
+            deck << "meas tran m_node_" << k << " find v(" << probe_of(description, nodes[k].first)
+                 << ") at=" << format_number(stop) << "\n";
+            line += " $&m_node_" + std::to_string(k);
+        }
+        deck << line << "\n"
+             << "destroy all\n";
+    }
+
     deck << "echo cellchar end\n"
          << ".endc\n"
          << ".end\n";
@@ -650,6 +644,17 @@ Table grid_table(const std::vector<double>& index_1, const std::vector<double>& 
     return table;
 }
 
+// the description line of a search, from its id (c2_0_1 is constraint 2, p1_0 pulse 1)
+int search_line(const Description& description, const std::string& id)
+{
+    std::size_t index = std::strtoul(id.c_str() + 1, nullptr, 10);
+    if (id[0] == 'c' && index < description.constraints.size())
+        return description.constraints[index].line;
+    if (id[0] == 'p' && index < description.pulses.size())
+        return description.pulses[index].line;
+    return 0;
+}
+
 const char* search_status(int status)
 {
     switch (status) {
@@ -680,14 +685,31 @@ CellResults parse_results(const Job& job, const std::string& log)
     std::map<std::string, int> trials;
     bool ended = false;
     int transients = 0;
+    std::string open_search;  // begun and not yet ended
     std::istringstream stream(log);
     std::string line;
     while (std::getline(stream, line)) {
-        if (is_ngspice_failure(line))
+        if (is_ngspice_failure(line)) {
+            if (!open_search.empty())
+                fail("CC-062", "search " + open_search + " (" + description.file + " line "
+                                   + std::to_string(search_line(description, open_search))
+                                   + ") stopped where ngspice reported '" + line + "'");
             fail("CC-050", "ngspice reported '" + line + "'");
+        }
         if (line.rfind("cellchar ", 0) != 0)
             continue;
         auto words = split_words(line);
+        if (words.size() >= 2 && words[1] == "begin") {
+            if (words.size() != 3 || !open_search.empty())
+                fail("CC-051", "cannot parse '" + line + "'");
+            open_search = words[2];
+            continue;
+        }
+        if (words.size() >= 3 && words[1] == "search") {
+            if (words[2] != open_search)
+                fail("CC-051", "'" + line + "' ends a search that did not begin");
+            open_search.clear();
+        }
         if (words.size() < 2)
             fail("CC-051", "cannot parse '" + line + "'");
         const std::string& kind = words[1];
@@ -698,12 +720,14 @@ CellResults parse_results(const Job& job, const std::string& log)
             ended = true;
             continue;
         }
-        if (kind == "leakage" || kind == "capacitance")
+        if (kind == "capacitance")
             keys = 2;
         else if (kind == "delay")
             keys = 3;
         else if (kind == "nominal" || kind == "trial" || kind == "search")
             keys = 1;
+        else if (kind == "hold")
+            keys = 0;
         else
             fail("CC-051", "unknown result '" + line + "'");
         if (words.size() < 2 + keys + 1)
@@ -719,7 +743,7 @@ CellResults parse_results(const Job& job, const std::string& log)
             ++transients;
             continue;
         }
-        if (kind == "delay" || kind == "capacitance" || kind == "nominal")
+        if (kind == "delay" || kind == "capacitance" || kind == "nominal" || kind == "hold")
             ++transients;
         if (!lines.emplace(key, values).second)
             fail("CC-052", "'" + key + "' was printed twice");
@@ -743,34 +767,24 @@ CellResults parse_results(const Job& job, const std::string& log)
     CellResults results;
     results.transients = transients;
 
-    // leakage
-    for (std::size_t index = 0; index < description.leakages.size(); ++index) {
-        const LeakageState& state = description.leakages[index];
-        double power[2] = {0, 0};
-        for (int pass = 0; pass < 2; ++pass) {
-            std::string key = "leakage " + std::to_string(index) + " " + std::to_string(pass);
-            const auto& values = take(key, 1 + description.inputs.size() + state.nodes.size());
-            std::map<std::string, int> level;
-            for (const auto& assignment : state.inputs)
-                level[assignment.pin] = assignment.level;
-            power[pass] = -vdd * values[0];
-            for (std::size_t k = 0; k < description.inputs.size(); ++k)
-                power[pass] -= level.at(description.inputs[k]) * vdd * values[1 + k];
-            std::vector<double> margins;
-            for (std::size_t k = 0; k < state.nodes.size(); ++k) {
-                double volts = values[1 + description.inputs.size() + k];
-                double target = state.nodes[k].second * vdd;
-                margins.push_back(timing.rail_margin * vdd - std::fabs(volts - target));
-            }
-            if (least_of(margins) < 0)
-                fail("CC-056", "leakage state " + state.when + " did not hold its storage nodes at the levels given");
+    // the hold state's power over the end of its hold, and its storage nodes at the end
+    for (const auto& hold : description.holds) {
+        const auto& state = *std::find_if(description.leakages.begin(), description.leakages.end(),
+                                          [&](const LeakageState& leakage) { return leakage.when == hold.when; });
+        const auto& values = take("hold", 1 + description.inputs.size() + state.nodes.size());
+        std::map<std::string, int> level;
+        for (const auto& assignment : state.inputs)
+            level[assignment.pin] = assignment.level;
+        double power = -vdd * values[0];
+        for (std::size_t k = 0; k < description.inputs.size(); ++k)
+            power -= level.at(description.inputs[k]) * vdd * values[1 + k];
+        for (std::size_t k = 0; k < state.nodes.size(); ++k) {
+            double volts = values[1 + description.inputs.size() + k];
+            if (std::fabs(volts - state.nodes[k].second * vdd) > timing.rail_margin * vdd)
+                fail("CC-063", "the hold of " + hold.when + " ends with " + state.nodes[k].first + " at "
+                                   + format_number(volts) + " V, not at its level");
         }
-        if (!(power[0] > 0))
-            fail("CC-057", "leakage state " + state.when + " draws no power");
-        if (std::fabs(power[1] - power[0]) > timing.gmin_tolerance * power[0])
-            fail("CC-058", "leakage state " + state.when + " moves from " + format_number(power[0]) + " W to "
-                               + format_number(power[1]) + " W at gmin " + format_number(timing.gmin_check));
-        results.leakages.push_back({state.when, power[0]});
+        results.hold = HoldFigure{hold.when, power};
     }
 
     // delays: the slowest side state at each point, energy averaged over them
@@ -872,7 +886,14 @@ CellResults parse_results(const Job& job, const std::string& log)
     }
 
     // constraints and pulse widths: the greatest over the lines of one key
-    auto search_value = [&](const std::string& id, int line_number) {
+    auto search_value = [&](const std::string& id, int line_number, const std::string& output, Expect expect) {
+        if (expect != Expect::keep) {
+            double end = take("nominal " + id, 2)[1];
+            double rail = expect == Expect::rise ? vdd : 0;
+            if (std::fabs(end - rail) > timing.rail_margin * vdd)
+                fail("CC-062", "search " + id + " from line " + std::to_string(line_number) + ": the relaxed trial left "
+                                   + output + " at " + format_number(end) + " V, so no trial can pass");
+        }
         const auto& values = take("search " + id, 3);
         int status = static_cast<int>(values[2]);
         if (status != 1)
@@ -903,7 +924,8 @@ CellResults parse_results(const Job& job, const std::string& log)
         for (std::size_t i = 0; i < job.grids.related_transition.size(); ++i)
             for (std::size_t j = 0; j < job.grids.constrained_transition.size(); ++j) {
                 std::string id = constraint_id(index, i, j);
-                table.values[i][j] = worst_of({table.values[i][j], search_value(id, constraint.line)});
+                table.values[i][j] = worst_of(
+                    {table.values[i][j], search_value(id, constraint.line, constraint.output, constraint.expect)});
             }
     }
     std::map<std::string, std::size_t> pulse_tables;
@@ -923,9 +945,8 @@ CellResults parse_results(const Job& job, const std::string& log)
         }
         Table& table = results.pulses[pulse_tables.at(key)].value;
         for (std::size_t i = 0; i < job.grids.pulse_transition.size(); ++i)
-            table.values[i][0] = worst_of({table.values[i][0],
-                                           search_value(pulse_id(index, i),
-                                                        pulse.line)});
+            table.values[i][0] = worst_of(
+                {table.values[i][0], search_value(pulse_id(index, i), pulse.line, pulse.output, pulse.expect)});
     }
     return results;
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -37,6 +38,10 @@ struct Timing {
     double gmin = 1e-17;
     double gmin_check = 1e-18;
     double gmin_tolerance = 0.01;
+    double hold_time = 1e-3;         // a hold state's inputs are held this long after its last step
+    double hold_window = 1e-4;       // and its power is the mean over this end of the hold
+    double hold_step = 1e-6;         // largest time step of the hold
+    double hold_tolerance = 0.05;    // agreement of the hold with the operating point
 };
 
 struct Job {
@@ -100,14 +105,24 @@ struct LeakageFigure {
     double power = 0;  // W, from every source
 };
 
+struct HoldFigure {
+    std::string when;
+    double power = 0;  // W, from every source
+};
+
 struct CellResults {
     std::vector<DelayTables> delays;
     std::vector<ConstraintTable> constraints;
     std::vector<PulseTable> pulses;
     std::map<std::string, PinFigures> pins;
-    std::vector<LeakageFigure> leakages;
+    std::vector<LeakageFigure> leakages;  // from the leakage solve, not from this job's deck
+    std::optional<HoldFigure> hold;
     int transients = 0;
 };
+
+// the hold state's power against the operating point of the same state, within the tolerance; fails naming
+// the cell, the state and both figures
+void check_hold(const Job& job, const HoldFigure& hold, const std::vector<LeakageFigure>& leakages);
 
 // reads ngspice's output of write_deck; every line cellchar printed must parse, and any ngspice error fails
 CellResults parse_results(const Job& job, const std::string& log);

@@ -25,8 +25,9 @@ inline bool parse_number(const std::string& text, double& value)
     return !text.empty() && end == text.c_str() + text.size() && std::isfinite(value);
 }
 
-// A failed gmin stepping is followed by source stepping, and only a failure of that leaves no operating point,
-// so it is the later message that counts.
+// A failed gmin stepping is followed by source stepping, so only the later failure counts. ngspice 45 then
+// tries a transient operating point, which is not accepted either, because it can leave a floating node
+// wherever its capacitors put it.
 inline bool is_ngspice_failure(const std::string& line)
 {
     for (const char* mark : {"Error", "error:", "failed!", "source stepping failed", "iteration limit",

@@ -1,7 +1,9 @@
 #include <algorithm>
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <functional>
 #include <fstream>
 #include <sstream>
 #include <iostream>
@@ -14,6 +16,7 @@
 #include "error.hpp"
 #include "job.hpp"
 #include "leakage_check.hpp"
+#include "leakage_solve.hpp"
 #include "liberty_reader.hpp"
 #include "liberty_writer.hpp"
 #include "netlist/spice.hpp"
@@ -181,12 +184,57 @@ int run_liberty(const Options& options)
         }
     }
 
+    // sleep states: one joint solve a corner, beside the cells' own decks
+    for (const auto& item : loaded)
+        if (item.description.holds.empty())
+            throw cellchar::CharError("CC-095", item.description.cell + ": " + item.description.file
+                                                    + " has no hold state, so its leakage has nothing to agree with");
+    std::vector<cellchar::SleepCell> sleepers;
+    for (const auto& item : loaded)
+        sleepers.push_back({&item.description, item.netlist});
+    std::vector<std::vector<std::vector<cellchar::SolvedState>>> solved(corners.size());
+    std::vector<std::string> solve_errors(corners.size());
+    std::vector<double> solve_seconds(corners.size());
+
+    std::vector<std::function<void()>> tasks;
+    for (std::size_t c = 0; c < corners.size(); ++c)
+        tasks.push_back([&, c] {
+            cellchar::LeakageSettings settings;
+            settings.corner = corners[c];
+            settings.models = models;
+            settings.spinit = spinit_path();
+            settings.folder = fs::absolute(options.work + "/" + corners[c].name + "/sleep").string();
+            auto start = std::chrono::steady_clock::now();
+            try {
+                solved[c] = cellchar::solve_leakage(sleepers, settings);
+            } catch (const std::exception& error) {
+                solve_errors[c] = error.what();
+            }
+            solve_seconds[c] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        });
+    std::vector<cellchar::Outcome> outcomes(jobs.size());
+    for (std::size_t index = 0; index < jobs.size(); ++index)
+        tasks.push_back([&, index] { outcomes[index] = cellchar::run_job(jobs[index]); });
+
     int workers = options.workers > 0 ? options.workers : static_cast<int>(std::thread::hardware_concurrency());
-    auto outcomes = cellchar::run_jobs(jobs, workers);
+    cellchar::run_tasks(tasks, workers);
+
     bool failed = false;
+    for (std::size_t c = 0; c < corners.size(); ++c) {
+        if (!solve_errors[c].empty()) {
+            std::cerr << solve_errors[c] << "\n";
+            failed = true;
+            continue;
+        }
+        std::printf("cellchar: sleep states at %s solved in %.1f s\n", corners[c].name.c_str(), solve_seconds[c]);
+        for (const auto& states : solved[c])
+            for (const auto& state : states)
+                std::printf("cellchar: %s at %s: %s %.4g pW (%s)\n", state.cell.c_str(), corners[c].name.c_str(),
+                            state.when.c_str(), state.power * 1e12, state.route.c_str());
+    }
     for (std::size_t index = 0; index < jobs.size(); ++index) {
         const auto& job = jobs[index];
-        const auto& outcome = outcomes[index];
+        auto& outcome = outcomes[index];
         if (!outcome.ok) {
             std::cerr << outcome.message << "\n";
             failed = true;
@@ -194,6 +242,20 @@ int run_liberty(const Options& options)
         }
         std::printf("cellchar: %s at %s: %d transients in %.1f s\n", job.description.cell.c_str(),
                     job.corner.name.c_str(), outcome.results.transients, outcome.seconds);
+        std::size_t c = index / loaded.size();
+        if (!solve_errors[c].empty())
+            continue;
+        for (const auto& state : solved[c][index % loaded.size()])
+            outcome.results.leakages.push_back({state.when, state.power});
+        try {
+            cellchar::check_hold(job, *outcome.results.hold, outcome.results.leakages);
+            std::printf("cellchar: %s at %s: %s held %.3g ms draws %.4g pW\n", job.description.cell.c_str(),
+                        job.corner.name.c_str(), outcome.results.hold->when.c_str(), job.timing.hold_time * 1e3,
+                        outcome.results.hold->power * 1e12);
+        } catch (const std::exception& error) {
+            std::cerr << error.what() << "\n";
+            failed = true;
+        }
     }
     if (failed)
         return 1;

@@ -79,20 +79,18 @@ Outcome run_job(const Job& job, const std::string& ngspice)
     return outcome;
 }
 
-std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, int workers, const std::string& ngspice)
+void run_tasks(const std::vector<std::function<void()>>& tasks, int workers)
 {
-    std::vector<Outcome> outcomes(jobs.size());
     std::atomic<std::size_t> next{0};
     auto work = [&] {
-        for (std::size_t index = next++; index < jobs.size(); index = next++)
-            outcomes[index] = run_job(jobs[index], ngspice);
+        for (std::size_t index = next++; index < tasks.size(); index = next++)
+            tasks[index]();
     };
     std::vector<std::thread> pool;
     for (int worker = 0; worker < std::max(1, workers); ++worker)
         pool.emplace_back(work);
     for (auto& thread : pool)
         thread.join();
-    return outcomes;
 }
 
 }  // namespace cellchar

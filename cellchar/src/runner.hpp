@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -22,8 +23,8 @@ std::string run_ngspice(const std::string& text, const std::string& folder, cons
 // runs the job's deck in its folder and reads its results
 Outcome run_job(const Job& job, const std::string& ngspice = "ngspice");
 
-// the jobs on a pool of workers, outcomes in the order of the jobs
-std::vector<Outcome> run_jobs(const std::vector<Job>& jobs, int workers, const std::string& ngspice = "ngspice");
+// any tasks on a pool of workers, in their order as workers come free
+void run_tasks(const std::vector<std::function<void()>>& tasks, int workers);
 
 // writes through a temporary file, so that a failed run never leaves a partial view
 void write_file(const std::string& path, const std::string& text);

@@ -36,10 +36,36 @@ TEST_CASE("the dlrtp_1 description binds to its netlist ports")
     CHECK(description.inputs == std::vector<std::string>{"D", "GATE", "RESET_B"});
     CHECK(description.delays.size() == 8);
     CHECK(description.constraints.size() == 6);
-    CHECK(description.pulses.size() == 3);
+    CHECK(description.pulses.size() == 4);
     CHECK(description.leakages.size() == 4);
     CHECK(description.leakages[2].nodes == std::vector<std::pair<std::string, int>>{{"Q", 1}, {"M", 0}});
+    CHECK(description.holds.size() == 1);
     CHECK(description.is_clock("GATE"));
+}
+
+TEST_CASE("the dlrtn_1 description binds to its netlist ports")
+{
+    auto description = cellchar::read_description(
+        PROJECT_ROOT "/cells/ifk_ll__dlrtn_1/ifk_ll__dlrtn_1.char", "ifk_ll__dlrtn_1");
+    cellchar::bind(description, {"D", "GATE_N", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"});
+    CHECK(description.inputs == std::vector<std::string>{"D", "GATE_N", "RESET_B"});
+    CHECK(description.delays.size() == 8);
+    CHECK(description.constraints.size() == 6);
+    CHECK(description.pulses.size() == 4);
+    CHECK(description.leakages.size() == 4);
+    CHECK(description.holds.size() == 1);
+    CHECK(description.is_clock("GATE_N"));
+}
+
+TEST_CASE("a hold state must name a leakage state and end at its levels, once a cell")
+{
+    std::string good = std::string(kHeader) + "hold !GATE&!Q : D=0 GATE=1 RESET_B=1 ; GATE=0 ; D=1 ; D=0\n";
+    CHECK(fails_with(good).empty());
+    CHECK(fails_with(std::string(kHeader) + "hold !GATE&Q : D=0 GATE=1 RESET_B=1 ; GATE=0\n").find("CC-014")
+          != std::string::npos);
+    CHECK(fails_with(std::string(kHeader) + "hold !GATE&!Q : D=0 GATE=1 RESET_B=1 ; GATE=0 ; D=1\n").find("CC-014")
+          != std::string::npos);
+    CHECK(fails_with(good + "hold !GATE&!Q : D=0 GATE=0 RESET_B=1\n").find("CC-014") != std::string::npos);
 }
 
 TEST_CASE("a missing description fails with CC-012 naming the cell")

@@ -37,10 +37,10 @@ cellchar::Job ideal_job(const std::string& cell, const std::string& description,
 std::string good_log(const std::string& leave_out = "")
 {
     std::string lines[] = {
-        "cellchar leakage 0 0 -1.8E-09 0 0 1.8",
-        "cellchar leakage 0 1 -1.8E-09 0 0 1.8",
+        "cellchar begin c0_0_0",
         "cellchar trial c0_0_0 3.2E-11 1",
         "cellchar search c0_0_0 5.0E-11 4.8E-11 1",
+        "cellchar hold -1.8E-09 0 0 1.8",
         "cellchar end",
     };
     std::string log = "Circuit: hold_dip\n";
@@ -72,11 +72,11 @@ TEST_CASE("side states keep the slowest delay and slew and the greatest constrai
     double middle[2] = {step + 0.01e-9 / 0.6 / 2, 2 * step + 0.01e-9 / 0.6 / 2};
     auto log_with = [&](double first_delay, double second_delay, const char* first_slew, const char* second_slew,
                         double first_hold, double second_hold) {
-        std::string log = "cellchar leakage 0 0 -1.8E-09 0 0 1.8\ncellchar leakage 0 1 -1.8E-09 0 0 1.8\n";
+        std::string log;
         log += "cellchar delay 0 0 0 " + cellchar::format_number(middle[0] + first_delay) + " " + first_slew + " -1E-15 0 1.8\n";
         log += "cellchar delay 1 0 0 " + cellchar::format_number(middle[1] + second_delay) + " " + second_slew + " -3E-15 0 1.8\n";
-        log += "cellchar search c0_0_0 " + cellchar::format_number(first_hold) + " -1E-9 1\n";
-        log += "cellchar search c1_0_0 " + cellchar::format_number(second_hold) + " -1E-9 1\n";
+        log += "cellchar begin c0_0_0\ncellchar search c0_0_0 " + cellchar::format_number(first_hold) + " -1E-9 1\n";
+        log += "cellchar begin c1_0_0\ncellchar search c1_0_0 " + cellchar::format_number(second_hold) + " -1E-9 1\n";
         return log + "cellchar end\n";
     };
     for (bool swapped : {false, true}) {
@@ -92,14 +92,16 @@ TEST_CASE("side states keep the slowest delay and slew and the greatest constrai
     }
 }
 
-TEST_CASE("a complete log parses into the search's passing end and the state's power")
+TEST_CASE("a complete log parses into the search's passing end and the hold state's power")
 {
     auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
     auto results = cellchar::parse_results(job, good_log());
     REQUIRE(results.constraints.size() == 1);
     CHECK(results.constraints[0].value.values[0][0] == 0.05);
-    CHECK(results.leakages.at(0).power == 1.8 * 1.8e-9);
-    CHECK(results.transients == 1);
+    REQUIRE(results.hold.has_value());
+    CHECK(results.hold->when == "D&!GATE");
+    CHECK(results.hold->power == 1.8 * 1.8e-9);
+    CHECK(results.transients == 2);
 }
 
 TEST_CASE("a measure line that cannot be parsed fails with CC-051 naming the folder")
@@ -118,42 +120,59 @@ TEST_CASE("ngspice errors, a missing end, a missing result and a repeated one ea
     auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
     CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "Error: measure m_cross failed!\n"),
                       ContainsSubstring("CC-050"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, "cellchar begin c0_0_0\n" + good_log()), ContainsSubstring("CC-051"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, "cellchar search c0_0_0 5.0E-11 4.8E-11 1\n" + good_log()),
+                      ContainsSubstring("CC-051") && ContainsSubstring("did not begin"));
     CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar end")), ContainsSubstring("CC-053"));
     CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar search")), ContainsSubstring("CC-055"));
-    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "cellchar leakage 0 0 -1.8E-09 0 0 1.8\n"),
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log() + "cellchar hold -1.8E-09 0 0 1.8\n"),
                       ContainsSubstring("CC-052"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, good_log("cellchar hold")), ContainsSubstring("CC-055"));
+}
+
+TEST_CASE("an ngspice error inside a search fails with CC-062 naming the search and its line")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    std::string log = "cellchar begin c0_0_0\nError: measure m_cross when(WHEN) : out of interval\n" + good_log();
+    CHECK_THROWS_WITH(cellchar::parse_results(job, log),
+                      ContainsSubstring("CC-062") && ContainsSubstring("c0_0_0") && ContainsSubstring("line 3")
+                          && ContainsSubstring("out of interval"));
 }
 
 TEST_CASE("more transients than the loops allow fail with CC-054")
 {
+    // the hold in good_log is one transient of the limit
     auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
     int limit = cellchar::transient_limit(job);
     std::string trials;
-    for (int count = 0; count <= limit; ++count)
+    for (int count = 0; count < limit; ++count)
         trials += "cellchar trial c0_0_0 3.2E-11 1\n";
     CHECK_NOTHROW(cellchar::parse_results(job, trials.substr(trials.find('\n') + 1) + good_log("cellchar trial")));
     CHECK_THROWS_WITH(cellchar::parse_results(job, trials + good_log("cellchar trial")), ContainsSubstring("CC-054"));
 }
 
-TEST_CASE("a leakage figure that moves just past 1% at the smaller gmin fails")
-{
-    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
-    auto with_second = [](const std::string& current) {
-        return good_log("cellchar leakage 0 1") + "cellchar leakage 0 1 " + current + " 0 0 1.8\n";
-    };
-    CHECK_NOTHROW(cellchar::parse_results(job, with_second("-1.8178E-09")));
-    CHECK_THROWS_WITH(cellchar::parse_results(job, with_second("-1.8182E-09")), ContainsSubstring("CC-058"));
-    CHECK_THROWS_WITH(cellchar::parse_results(job, with_second("-1.7818E-09")), ContainsSubstring("CC-058"));
-}
-
-TEST_CASE("a storage node just past 10% of the supply from its level fails the state check")
+TEST_CASE("a storage node just past 10% of the supply from its level at the end of the hold fails")
 {
     auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
     auto with_node = [](const std::string& volts) {
-        return good_log("cellchar leakage 0 0") + "cellchar leakage 0 0 -1.8E-09 0 0 " + volts + "\n";
+        return good_log("cellchar hold") + "cellchar hold -1.8E-09 0 0 " + volts + "\n";
     };
     CHECK_NOTHROW(cellchar::parse_results(job, with_node("1.63")));
-    CHECK_THROWS_WITH(cellchar::parse_results(job, with_node("1.61")), ContainsSubstring("CC-056"));
+    CHECK_THROWS_WITH(cellchar::parse_results(job, with_node("1.61")), ContainsSubstring("CC-063"));
+}
+
+TEST_CASE("a hold just past 5% from the operating point fails, above it and below it")
+{
+    auto job = ideal_job("hold_dip", "hold.char", 0.1, 0.01);
+    std::vector<cellchar::LeakageFigure> points = {{"!D&!GATE", 4e-12}, {"D&!GATE", 2e-12}};
+    auto hold = [](double watts) { return cellchar::HoldFigure{"D&!GATE", watts}; };
+    CHECK_NOTHROW(cellchar::check_hold(job, hold(2.098e-12), points));
+    CHECK_NOTHROW(cellchar::check_hold(job, hold(1.902e-12), points));
+    CHECK_THROWS_WITH(cellchar::check_hold(job, hold(2.102e-12), points),
+                      ContainsSubstring("CC-064") && ContainsSubstring("D&!GATE"));
+    CHECK_THROWS_WITH(cellchar::check_hold(job, hold(1.898e-12), points), ContainsSubstring("CC-064"));
+    CHECK_THROWS_WITH(cellchar::check_hold(job, cellchar::HoldFigure{"D&GATE", 2e-12}, points),
+                      ContainsSubstring("CC-064") && ContainsSubstring("no operating point"));
 }
 
 TEST_CASE("a search that did not bracket fails with CC-062 naming the search")
@@ -177,6 +196,10 @@ TEST_CASE("an output that dips 15% where no edge is expected fails its trial, so
     double hold = outcome.results.constraints.at(0).value.values[0][0];
     CHECK(hold >= 0.049);
     CHECK(hold <= 0.05 * 1.05 + 0.001);
+
+    // the cell's only steady current is rleak's 1.8 V / 1 Gohm
+    REQUIRE(outcome.results.hold.has_value());
+    CHECK(std::abs(outcome.results.hold->power - 1.8 * 1.8e-9) < 0.01 * 1.8 * 1.8e-9);
 }
 
 TEST_CASE("a hold boundary of 0.2 ps comes out where the cell works and fails 30% short of it")

@@ -21,6 +21,7 @@ Every layout is generated from the cell's schematic by the project's own generat
 | cell | function | pins |
 |---|---|---|
 | ifk_ll__dlrtp_1 | D latch, transparent while GATE is high, active-low reset | D GATE RESET_B Q |
+| ifk_ll__dlrtn_1 | D latch, transparent while GATE_N is low, active-low reset | D GATE_N RESET_B Q |
 
 Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`), its Verilog function (`cells/CELL/CELL.v`) and its timing description (`cells/CELL/CELL.char`) under cells/. The LEF abstracts in lef/, the Liberty files in lib/ (lib/ifk_ll__tt_025C_1v80.lib and lib/ifk_ll__ss_100C_1v60.lib) and the library's Verilog with specify values (verilog/ifk_ll.v) are committed and must equal the ones that the build writes, Liberty figures within 1% or 0.5 ps. After a change to a cell, run `make lef-update lib-update` and commit lef/, lib/ and verilog/.
 
