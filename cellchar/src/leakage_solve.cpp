@@ -192,51 +192,23 @@ void write_readout(std::ostringstream& deck, const SleepState& state, int pass, 
     deck << line << "\n";
 }
 
-struct DeckRun {
-    int status = 0;
-    std::string log;
-};
-
 std::string tail_of(const std::string& log)
 {
     return log.size() > 600 ? log.substr(log.size() - 600) : log;
 }
 
-// Runs as run_ngspice does but hands back the exit status, because ngspice 45 exits with status 1 after a
-// failed operating point, and that case must go on to the next deck rather than end the run.
-DeckRun run_deck(const std::string& text, const std::string& folder, const std::string& deck,
-                 const LeakageSettings& settings, const std::string& ngspice,
-                 const std::vector<std::string>& outputs = {})
+// ngspice 45 exits with status 1 after a failed operating point, and that case must go on to the next deck
+// rather than end the run, so the status is judged here
+NgspiceRun run_deck(const std::string& text, const std::string& folder, const std::string& deck,
+                    const LeakageSettings& settings, const std::string& ngspice,
+                    const std::vector<std::string>& outputs = {})
 {
-    fs::create_directories(folder);
-    fs::path log_path = fs::path(folder) / (deck + ".log");
-    fs::remove(log_path);
     for (const auto& output : outputs)
         fs::remove(fs::path(folder) / output);
-
-    fs::path spiceinit = fs::path(folder) / ".spiceinit";
-    fs::remove(spiceinit);
-    if (!settings.spinit.empty()) {
-        if (!fs::exists(settings.spinit))
-            throw CharError("CC-131", folder + ": no ngspice settings at " + settings.spinit);
-        fs::copy_file(settings.spinit, spiceinit);
-    }
-    write_file((fs::path(folder) / (deck + ".sp")).string(), text);
-
-    std::string command = "cd '" + folder + "' && " + ngspice + " -b " + deck + ".sp > " + deck + ".log 2>&1";
-    DeckRun run;
-    run.status = std::system(command.c_str());
-    std::ifstream file(log_path);
-    if (!file)
-        throw CharError("CC-120", folder + ": ngspice left no " + deck + ".log (status "
-                                      + std::to_string(run.status) + ")");
-    std::stringstream log;
-    log << file.rdbuf();
-    run.log = log.str();
-    return run;
+    return start_ngspice(text, folder, deck, settings.spinit, ngspice);
 }
 
-void require_clean_exit(const DeckRun& run, const std::string& folder, const std::string& deck)
+void require_clean_exit(const NgspiceRun& run, const std::string& folder, const std::string& deck)
 {
     if (run.status != 0)
         throw CharError("CC-120", folder + ": ngspice exited with status " + std::to_string(run.status) + " on "
@@ -287,7 +259,7 @@ SolvedState solved(const SleepState& state, double power, const std::string& rou
 }
 
 // a deck whose operating points converged: its one reading, checked, or nothing when ngspice gave up
-std::optional<SleepReading> settled_reading(const DeckRun& run, const SleepState& state,
+std::optional<SleepReading> settled_reading(const NgspiceRun& run, const SleepState& state,
                                             const LeakageSettings& settings, const std::string& folder,
                                             const std::string& deck)
 {
@@ -301,7 +273,7 @@ std::optional<SleepReading> settled_reading(const DeckRun& run, const SleepState
     return reading;
 }
 
-[[noreturn]] void unsolvable(const SleepState& state, const std::string& folder, const DeckRun& run,
+[[noreturn]] void unsolvable(const SleepState& state, const std::string& folder, const NgspiceRun& run,
                              const std::string& what)
 {
     throw CharError("CC-129", naming(state) + ": no operating point converged, " + what + " (" + folder
@@ -314,7 +286,7 @@ SolvedState solve_seeded(const SleepState& state, const LeakageSettings& setting
 {
     std::string folder = state_folder(settings, "seeded", state);
     const std::string raw = "shunt.raw";
-    DeckRun shunt = run_deck(shunt_deck(state, settings, raw), folder, "shunt", settings, ngspice, {raw});
+    NgspiceRun shunt = run_deck(shunt_deck(state, settings, raw), folder, "shunt", settings, ngspice, {raw});
     if (!op_converged(shunt.log))
         unsolvable(state, folder, shunt, "not even with rshunt " + format_number(settings.rshunt));
     require_clean_exit(shunt, folder, "shunt");
@@ -323,7 +295,7 @@ SolvedState solve_seeded(const SleepState& state, const LeakageSettings& setting
     if (seeds.empty())
         throw CharError("CC-130", folder + ": " + raw + " holds no net of " + naming(state));
 
-    DeckRun run = run_deck(sleep_deck({state}, settings, seeds), folder, "seeded", settings, ngspice);
+    NgspiceRun run = run_deck(sleep_deck({state}, settings, seeds), folder, "seeded", settings, ngspice);
     auto reading = settled_reading(run, state, settings, folder, "seeded");
     if (!reading)
         unsolvable(state, folder, run, "not even from the rshunt solution");
@@ -333,7 +305,7 @@ SolvedState solve_seeded(const SleepState& state, const LeakageSettings& setting
 SolvedState solve_alone(const SleepState& state, const LeakageSettings& settings, const std::string& ngspice)
 {
     std::string folder = state_folder(settings, "alone", state);
-    DeckRun run = run_deck(sleep_deck({state}, settings), folder, "alone", settings, ngspice);
+    NgspiceRun run = run_deck(sleep_deck({state}, settings), folder, "alone", settings, ngspice);
     auto reading = settled_reading(run, state, settings, folder, "alone");
     if (!reading)
         return solve_seeded(state, settings, ngspice);
@@ -620,7 +592,7 @@ std::vector<std::vector<SolvedState>> solve_leakage(const std::vector<SleepCell>
     // every state in one deck
     std::vector<std::optional<SolvedState>> results(states.size());
     std::vector<std::size_t> pending;
-    DeckRun joint = run_deck(sleep_deck(states, settings), settings.folder, "joint", settings, ngspice);
+    NgspiceRun joint = run_deck(sleep_deck(states, settings), settings.folder, "joint", settings, ngspice);
     if (op_converged(joint.log)) {
         require_clean_exit(joint, settings.folder, "joint");
         auto readings = parse_sleep_log(joint.log, states, settings.folder);

@@ -30,8 +30,8 @@ void write_file(const std::string& path, const std::string& text)
     fs::rename(temporary, target);
 }
 
-std::string run_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
-                        const std::string& spinit, const std::string& ngspice)
+NgspiceRun start_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
+                         const std::string& spinit, const std::string& ngspice)
 {
     fs::create_directories(folder);
     fs::path log_path = fs::path(folder) / (deck + ".log");
@@ -48,18 +48,29 @@ std::string run_ngspice(const std::string& text, const std::string& folder, cons
     write_file((fs::path(folder) / (deck + ".sp")).string(), text);
 
     std::string command = "cd '" + folder + "' && " + ngspice + " -b " + deck + ".sp > " + deck + ".log 2>&1";
-    int status = std::system(command.c_str());
+    NgspiceRun run;
+    run.status = std::system(command.c_str());
 
     std::ifstream file(log_path);
+    if (!file)
+        throw CharError("CC-081", folder + ": ngspice left no " + deck + ".log (status " + std::to_string(run.status)
+                                      + ")");
     std::stringstream log;
     log << file.rdbuf();
-    if (status != 0) {
-        std::string all = log.str();
-        std::string tail = all.size() > 600 ? all.substr(all.size() - 600) : all;
-        throw CharError("CC-081", folder + ": ngspice exited with status " + std::to_string(status)
+    run.log = log.str();
+    return run;
+}
+
+std::string run_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
+                        const std::string& spinit, const std::string& ngspice)
+{
+    NgspiceRun run = start_ngspice(text, folder, deck, spinit, ngspice);
+    if (run.status != 0) {
+        std::string tail = run.log.size() > 600 ? run.log.substr(run.log.size() - 600) : run.log;
+        throw CharError("CC-081", folder + ": ngspice exited with status " + std::to_string(run.status)
                                       + ", its log ends:\n" + tail);
     }
-    return log.str();
+    return run.log;
 }
 
 Outcome run_job(const Job& job, const std::string& ngspice)

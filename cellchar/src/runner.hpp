@@ -15,8 +15,17 @@ struct Outcome {
     double seconds = 0;
 };
 
+struct NgspiceRun {
+    int status = 0;   // as std::system returns it
+    std::string log;  // what ngspice printed to DECK.log
+};
+
 // writes DECK.sp into the folder, with the kit's settings file copied as .spiceinit unless spinit is empty,
-// runs ngspice there and returns what it printed to DECK.log; a non-zero exit fails naming the folder
+// and runs ngspice there; a missing log fails naming the folder, whatever the status
+NgspiceRun start_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
+                         const std::string& spinit, const std::string& ngspice = "ngspice");
+
+// the same, where a non-zero exit also fails naming the folder; returns the log
 std::string run_ngspice(const std::string& text, const std::string& folder, const std::string& deck,
                         const std::string& spinit, const std::string& ngspice = "ngspice");
 
