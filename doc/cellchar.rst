@@ -53,7 +53,7 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
      - a sleep state, its input levels and the levels of its storage nodes
    * - hold
      - WHEN : STEPS
-     - the one sleep state that is also written by edges and held for 1 ms, whose steps must end at that state's input levels
+     - the one sleep state that is also written by edges and held for 1 ms, whose steps must end at that state's input levels. ``cellchar liberty`` refuses a cell without one.
 
 Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name.
 

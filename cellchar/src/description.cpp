@@ -418,4 +418,11 @@ void bind(Description& description, const std::vector<std::string>& ports)
     }
 }
 
+void require_hold(const Description& description)
+{
+    if (description.holds.empty())
+        throw CharError("CC-015", description.cell + ": " + description.file
+                                      + " has no hold state, so its leakage has nothing to agree with");
+}
+
 }  // namespace cellchar

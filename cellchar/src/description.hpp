@@ -103,4 +103,7 @@ Description parse_description(const std::string& text, const std::string& cell, 
 // checks the description against the netlist's ports and fills inputs and ports
 void bind(Description& description, const std::vector<std::string>& ports);
 
+// a Liberty file needs every cell's leakage checked against a hold, so a cell without a hold state fails
+void require_hold(const Description& description);
+
 }  // namespace cellchar

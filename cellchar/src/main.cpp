@@ -186,9 +186,7 @@ int run_liberty(const Options& options)
 
     // sleep states: one joint solve a corner, beside the cells' own decks
     for (const auto& item : loaded)
-        if (item.description.holds.empty())
-            throw cellchar::CharError("CC-095", item.description.cell + ": " + item.description.file
-                                                    + " has no hold state, so its leakage has nothing to agree with");
+        cellchar::require_hold(item.description);
     std::vector<cellchar::SleepCell> sleepers;
     for (const auto& item : loaded)
         sleepers.push_back({&item.description, item.netlist});
