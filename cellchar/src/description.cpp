@@ -404,12 +404,13 @@ void bind(Description& description, const std::vector<std::string>& ports)
             fail_at(description, state.line, "CC-029", "every leakage state must name the same nodes in one order");
     }
 
-    for (const auto& hold : description.holds) {
+    for (auto& hold : description.holds) {
         auto levels = replay(description, hold.steps, hold.line);
         auto state = std::find_if(description.leakages.begin(), description.leakages.end(),
                                   [&](const LeakageState& leakage) { return leakage.when == hold.when; });
         if (state == description.leakages.end())
             fail_at(description, hold.line, "CC-014", "'" + hold.when + "' is no leakage state of the cell");
+        hold.state = static_cast<std::size_t>(state - description.leakages.begin());
         for (const auto& assignment : state->inputs)
             if (levels.at(assignment.pin) != assignment.level)
                 fail_at(description, hold.line, "CC-014",

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cstddef>
 #include <map>
 #include <string>
 #include <utility>
@@ -70,6 +71,7 @@ struct LeakageState {
 struct HoldState {
     std::string when;
     std::vector<Step> steps;
+    std::size_t state = 0;  // into leakages, set by bind()
     int line = 0;
 };
 

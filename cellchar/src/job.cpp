@@ -37,13 +37,6 @@ std::string pulse_id(std::size_t index, std::size_t i)
 // them, because the first point saved can lie a whole step after tstart
 constexpr double kTail = 10e-12;
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string node_of_port(const std::string& port)
 {
     if (port == "VPWR" || port == "VPB")
@@ -597,7 +590,7 @@ std::string write_deck(const Job& job)
                  << " to=" << format_number(stop) << "\n";
             line += " $&m_" + lower(pin);
         }
-        const auto& nodes = description.leakages.front().nodes;
+        const auto& nodes = description.leakages.at(hold.state).nodes;
         for (std::size_t k = 0; k < nodes.size(); ++k) {
             deck << "meas tran m_node_" << k << " find v(" << probe_of(description, nodes[k].first)
                  << ") at=" << format_number(stop) << "\n";
@@ -769,8 +762,7 @@ CellResults parse_results(const Job& job, const std::string& log)
 
     // the hold state's power over the end of its hold, and its storage nodes at the end
     for (const auto& hold : description.holds) {
-        const auto& state = *std::find_if(description.leakages.begin(), description.leakages.end(),
-                                          [&](const LeakageState& leakage) { return leakage.when == hold.when; });
+        const auto& state = description.leakages.at(hold.state);
         const auto& values = take("hold", 1 + description.inputs.size() + state.nodes.size());
         std::map<std::string, int> level;
         for (const auto& assignment : state.inputs)

@@ -26,13 +26,6 @@ namespace fs = std::filesystem;
 // an output this far from its level, as a share of the supply, is in another state
 constexpr double kRailMargin = 0.10;
 
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 std::string trim(const std::string& text)
 {
     auto first = text.find_first_not_of(" \t");

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
@@ -7,6 +8,14 @@
 #include <vector>
 
 namespace cellchar {
+
+// ngspice keeps node and source names in lower case
+inline std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
 
 inline std::vector<std::string> split_words(const std::string& line)
 {
