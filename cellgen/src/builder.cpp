@@ -42,8 +42,10 @@ private:
     void draw_row(char row);
     void draw_region(char row, const Region& region);
     void draw_gates();
-    bool pad_fits(size_t first, size_t last, Coord y) const;
-    void draw_pad(size_t first, size_t last, Coord y);
+    void draw_lines();
+    void add_line(size_t column, Rect rect);
+    std::vector<PadOption> pad_options(size_t first, size_t last) const;
+    void gate_sites();
     void draw_rails_and_wells();
     void add_labels();
     void add(Layer layer, Rect rect, const std::string& net = "") { layout_.shapes.push_back({layer, rect, net}); }
@@ -52,8 +54,8 @@ private:
     const Placement& placement_;
     const Tech& tech_;
     CellLayout layout_;
-    std::vector<Rect> diffusion_;            // every diffusion and gate rectangle
-    std::vector<std::pair<int, Rect>> pads_; // poly pads by column
+    std::vector<std::pair<size_t, Rect>> lines_;         // poly lines by column
+    std::vector<std::pair<size_t, Rect>> gate_regions_;  // channels by column
     std::map<std::string, int> terminal_count_;
 };
 
@@ -67,7 +69,6 @@ void Drawing::draw_region(char row, const Region& region) {
     Layer diffusion = row == 'n' ? Layer::Ndiff : Layer::Pdiff;
     Layer contact = row == 'n' ? Layer::Ndiffc : Layer::Pdiffc;
     add(diffusion, region.diffusion, region.net);
-    diffusion_.push_back(region.diffusion);
     if (!region.contacted) return;
 
     Coord cut = tech_.rule("licon_size");
@@ -130,7 +131,7 @@ void Drawing::draw_row(char row) {
         Coord bottom = device_bottom(row, device.width);
         Rect gate{x - half, bottom, x + half, bottom + device.width};
         add(gate_layer, gate, device.gate);
-        diffusion_.push_back(gate);
+        gate_regions_.push_back({c, gate});
 
         // left end, unless the previous column shares this junction
         bool shared_left = false;
@@ -192,147 +193,155 @@ void Drawing::draw_row(char row) {
     }
 }
 
-bool Drawing::pad_fits(size_t first, size_t last, Coord y) const {
+void Drawing::draw_lines() {
     const auto& columns = placement_.columns;
-    Coord cut = tech_.rule("licon_size");
-    Coord poly_half_x = cut / 2 + tech_.rule("licon_poly_enclosure");
-    Coord pad_half_y = cut / 2 + tech_.rule("licon_poly_enclosure_adjacent");
-    Rect poly{columns[first].x - poly_half_x, y - pad_half_y, columns[last].x + poly_half_x, y + pad_half_y};
-    Rect li{columns[first].x - cut / 2, y - pad_half_y, columns[last].x + cut / 2, y + pad_half_y};
-    const std::string& net = columns[first].gate;
-
-    for (size_t c = first; c <= last; ++c) {
-        Rect contact = centred(columns[c].x, y, cut, cut);
-        for (const auto& shape : layout_.shapes) {
-            if (shape.layer == Layer::Pdiff || shape.layer == Layer::Pmoshvt) {
-                if (too_close(contact, shape.rect, tech_.rule("polylicon_pdiff_spacing"))) return false;
-            } else if (shape.layer == Layer::Ndiff || shape.layer == Layer::Nmos) {
-                if (too_close(contact, shape.rect, tech_.rule("polylicon_diff_spacing"))) return false;
-            }
-        }
-    }
-    for (const auto& shape : layout_.shapes) {
-        if (shape.layer == Layer::Locali && shape.net != net && too_close(li, shape.rect, tech_.rule("li_spacing")))
-            return false;
-        if (shape.layer == Layer::Poly && too_close(poly, shape.rect, tech_.rule("poly_spacing"))) return false;
-    }
-
-    // poly lines of the other columns, drawn later, run through the whole middle
-    Coord line_half = 0;
+    Coord endcap = tech_.rule("poly_endcap");
     for (size_t c = 0; c < columns.size(); ++c) {
-        if (c >= first && c <= last) continue;
-        const Device& device = circuit_.devices[columns[c].n >= 0 ? columns[c].n : columns[c].p];
-        line_half = device.length / 2;
-        Rect line{columns[c].x - line_half, poly.y0, columns[c].x + line_half, poly.y1};
-        if (too_close(poly, line, tech_.rule("poly_spacing"))) return false;
+        const Column& column = columns[c];
+        if (column.n >= 0 && column.p >= 0 && circuit_.devices[column.n].length != circuit_.devices[column.p].length)
+            throw GenError("CG-043", circuit_.cell + ": devices " + circuit_.devices[column.n].name + " and " +
+                                         circuit_.devices[column.p].name + " share a poly column but differ in length");
+        Coord half = circuit_.devices[column.n >= 0 ? column.n : column.p].length / 2;
+
+        // endcap to endcap, through the channel where the column has both rows
+        std::vector<std::pair<Coord, Coord>> gates;
+        for (int index : {column.n, column.p}) {
+            if (index < 0) continue;
+            const Device& device = circuit_.devices[index];
+            Coord bottom = device_bottom(device.row, device.width);
+            gates.push_back({bottom, bottom + device.width});
+        }
+        std::sort(gates.begin(), gates.end());
+        Coord low = gates.front().first - endcap, high = gates.back().second + endcap;
+        Coord y = low;
+        for (const auto& [g0, g1] : gates) {
+            if (g0 > y) add_line(c, {column.x - half, y, column.x + half, g0});
+            y = g1;
+        }
+        if (high > y) add_line(c, {column.x - half, y, column.x + half, high});
     }
-    return true;
 }
 
-void Drawing::draw_pad(size_t first, size_t last, Coord y) {
+void Drawing::add_line(size_t column, Rect rect) {
+    add(Layer::Poly, rect, placement_.columns[column].gate);
+    lines_.push_back({column, rect});
+}
+
+// Every placement of a run's contact that the fixed geometry allows: the
+// drawn diffusion, gates and poly lines, the straps of other nets and the
+// cell outline. Options that only clash with each other or with wiring are
+// left to the router.
+std::vector<PadOption> Drawing::pad_options(size_t first, size_t last) const {
     const auto& columns = placement_.columns;
-    Coord cut = tech_.rule("licon_size");
-    Coord poly_half_x = cut / 2 + tech_.rule("licon_poly_enclosure");
-    Coord pad_half_y = cut / 2 + tech_.rule("licon_poly_enclosure_adjacent");
     const std::string& net = columns[first].gate;
-    Rect poly{columns[first].x - poly_half_x, y - pad_half_y, columns[last].x + poly_half_x, y + pad_half_y};
-    Rect li{columns[first].x - cut / 2, y - pad_half_y, columns[last].x + cut / 2, y + pad_half_y};
-    add(Layer::Poly, poly, net);
-    add(Layer::Locali, li, net);
-    layout_.terminals.push_back({Layer::Locali, li, net});
-    for (size_t c = first; c <= last; ++c) {
-        add(Layer::Polycont, centred(columns[c].x, y, cut, cut), net);
-        pads_.push_back({int(c), poly});
+    Coord cut = tech_.rule("licon_size");
+    Coord poly_x = cut / 2 + tech_.rule("licon_poly_enclosure");
+    Coord poly_y = cut / 2 + tech_.rule("licon_poly_enclosure_adjacent");
+    Coord li_long = cut / 2 + tech_.rule("li_licon_enclosure_adjacent");
+    Coord li_short = cut / 2;
+    Coord endcap = tech_.rule("poly_endcap");
+    Coord edge_poly = tech_.rule("poly_spacing") / 2;
+    Coord edge_li = tech_.rule("li_spacing") / 2;
+    Coord width = placement_.width;
+
+    // rows: the li grid and the tightest rows beside each diffusion height
+    std::set<Coord> rows;
+    for (int row = 0; row < row_count(); ++row) rows.insert(rows_y(row));
+    for (const auto& device : circuit_.devices) {
+        Coord bottom = device_bottom(device.row, device.width);
+        if (device.row == 'n') rows.insert(bottom + device.width + tech_.rule("polylicon_diff_spacing") + cut / 2);
+        else rows.insert(bottom - tech_.rule("polylicon_pdiff_spacing") - cut / 2);
     }
+    std::vector<Coord> shifts{0};
+    if (first == last)
+        for (double um : {0.01, 0.02, 0.04, 0.06, 0.1, 0.15, 0.19, 0.23, 0.25})
+            for (Coord sign : {-1, 1}) shifts.push_back(sign * tech_.to_db(um));
+
+    std::vector<PadOption> options;
+    for (Coord y : rows)
+        for (Coord dx : shifts)
+            for (bool upright : {true, false}) {
+                PadOption option;
+                std::vector<Rect> cuts, poly;
+                for (size_t c = first; c <= last; ++c) cuts.push_back(centred(columns[c].x + dx, y, cut, cut));
+                Rect pad{cuts.front().x0 - (poly_x - cut / 2), y - poly_y, cuts.back().x1 + (poly_x - cut / 2), y + poly_y};
+                option.li = upright ? Rect{cuts.front().x0, y - li_long, cuts.back().x1, y + li_long}
+                                    : Rect{cuts.front().x0 - (li_long - li_short), y - li_short,
+                                           cuts.back().x1 + (li_long - li_short), y + li_short};
+
+                // the pad reaches each line, and a column of one row runs its line out to the pad
+                for (size_t c = first; c <= last; ++c) {
+                    const Column& column = columns[c];
+                    const Device& device = circuit_.devices[column.n >= 0 ? column.n : column.p];
+                    Coord half = device.length / 2;
+                    pad = pad.hull({column.x - half, pad.y0, column.x + half, pad.y1});
+                    if (column.n >= 0 && column.p >= 0) continue;
+                    Coord bottom = device_bottom(device.row, device.width);
+                    Coord below = bottom - endcap, above = bottom + device.width + endcap;
+                    if (pad.y0 > above) poly.push_back({column.x - half, above, column.x + half, pad.y0});
+                    if (pad.y1 < below) poly.push_back({column.x - half, pad.y1, column.x + half, below});
+                }
+                poly.push_back(pad);
+
+                bool fits = pad.x0 >= edge_poly && pad.x1 <= width - edge_poly && option.li.x0 >= edge_li &&
+                            option.li.x1 <= width - edge_li;
+                for (const auto& contact : cuts)
+                    for (const auto& shape : layout_.shapes) {
+                        if (!fits) break;
+                        if (shape.layer == Layer::Pdiff || shape.layer == Layer::Pmoshvt)
+                            fits = !too_close(contact, shape.rect, tech_.rule("polylicon_pdiff_spacing"));
+                        else if (shape.layer == Layer::Ndiff || shape.layer == Layer::Nmos)
+                            fits = !too_close(contact, shape.rect, tech_.rule("polylicon_diff_spacing"));
+                    }
+                for (const auto& rect : poly)
+                    for (const auto& shape : layout_.shapes) {
+                        if (!fits) break;
+                        if (shape.layer == Layer::Ndiff || shape.layer == Layer::Pdiff)
+                            fits = !too_close(rect, shape.rect, tech_.rule("poly_diff_spacing"));
+                    }
+                for (const auto& rect : poly)
+                    for (const auto* list : {&lines_, &gate_regions_})
+                        for (const auto& [column, other] : *list) {
+                            if (!fits) break;
+                            if (column >= first && column <= last) continue;
+                            fits = !too_close(rect, other, tech_.rule("poly_spacing"));
+                        }
+                for (const auto& shape : layout_.shapes) {
+                    if (!fits) break;
+                    if (shape.layer == Layer::Locali && shape.net != net)
+                        fits = !too_close(option.li, shape.rect, tech_.rule("li_spacing"));
+                }
+                if (!fits) continue;
+
+                for (const auto& rect : poly) option.shapes.push_back({Layer::Poly, rect, net});
+                for (const auto& contact : cuts) option.shapes.push_back({Layer::Polycont, contact, net});
+                option.shapes.push_back({Layer::Locali, option.li, net});
+                options.push_back(option);
+            }
+    return options;
 }
 
-void Drawing::draw_gates() {
+void Drawing::gate_sites() {
     const auto& columns = placement_.columns;
     Coord pitch = tech_.grid("column_pitch");
-    Coord endcap = tech_.rule("poly_endcap");
-
-    // candidate rows for gate contacts, nearest the middle of the cell first
-    std::vector<Coord> candidates;
-    for (int row = 0; row < row_count(); ++row) candidates.push_back(rows_y(row));
-    Coord middle = tech_.rule("cell_height") / 2;
-    std::stable_sort(candidates.begin(), candidates.end(),
-                     [&](Coord a, Coord b) { return std::llabs(a - middle) < std::llabs(b - middle); });
 
     // neighbouring columns on one gate net share a pad
-    std::vector<std::pair<size_t, size_t>> groups;
     for (size_t first = 0; first < columns.size();) {
         size_t last = first;
         while (last + 1 < columns.size() && columns[last + 1].gate == columns[first].gate &&
                columns[last + 1].x - columns[last].x == 2 * pitch)
             ++last;
-        groups.push_back({first, last});
+        int index = columns[first].n >= 0 ? columns[first].n : columns[first].p;
+        GateSite site;
+        site.net = columns[first].gate;
+        site.device = circuit_.devices[size_t(index)].name;
+        site.options = pad_options(first, last);
+        if (site.options.empty())
+            throw GenError("CG-041", circuit_.cell + ": no room for the gate contact of device " + site.device + " on net " +
+                                         site.net + " (" + tech_.source("polylicon_diff_spacing") + ", " +
+                                         tech_.source("poly_spacing") + ")");
+        layout_.gates.push_back(site);
         first = last + 1;
-    }
-
-    // Pads of neighbouring columns must be staggered, so the search alternates
-    // its preference between low and high rows and backtracks a bounded number
-    // of times.
-    std::map<size_t, Coord> pad_y;
-    long budget = 200000;
-    size_t deepest = 0;
-    std::function<bool(size_t)> assign = [&](size_t group) {
-        if (group == groups.size()) return true;
-        deepest = std::max(deepest, group);
-        std::vector<Coord> order = candidates;
-        std::sort(order.begin(), order.end());
-        if (group % 2) std::reverse(order.begin(), order.end());
-        auto [first, last] = groups[group];
-        for (Coord y : order) {
-            if (--budget < 0) return false;
-            if (!pad_fits(first, last, y)) continue;
-            size_t shapes = layout_.shapes.size(), terminals = layout_.terminals.size(), pads = pads_.size();
-            draw_pad(first, last, y);
-            for (size_t c = first; c <= last; ++c) pad_y[c] = y;
-            if (assign(group + 1)) return true;
-            layout_.shapes.resize(shapes);
-            layout_.terminals.resize(terminals);
-            pads_.resize(pads);
-        }
-        return false;
-    };
-    if (!assign(0)) {
-        size_t column = groups[std::min(deepest, groups.size() - 1)].first;
-        int index = columns[column].n >= 0 ? columns[column].n : columns[column].p;
-        throw GenError("CG-041", circuit_.cell + ": no room for the gate contact of device " + circuit_.devices[index].name +
-                                     " on net " + columns[column].gate + " (" + tech_.source("polylicon_diff_spacing") + ", " +
-                                     tech_.source("poly_spacing") + ")");
-    }
-
-    // poly lines from the n endcap to the p endcap, through the pad
-    Coord pad_half_y = tech_.rule("licon_size") / 2 + tech_.rule("licon_poly_enclosure_adjacent");
-    for (size_t c = 0; c < columns.size(); ++c) {
-        const Column& column = columns[c];
-        Coord y_pad = pad_y[c];
-        Coord low = y_pad - pad_half_y, high = y_pad + pad_half_y;
-        Coord length = circuit_.devices[column.n >= 0 ? column.n : column.p].length;
-        std::vector<std::pair<Coord, Coord>> gates;
-        if (column.n >= 0) {
-            const Device& device = circuit_.devices[column.n];
-            Coord bottom = device_bottom('n', device.width);
-            low = std::min(low, bottom - endcap);
-            gates.push_back({bottom, bottom + device.width});
-        }
-        if (column.p >= 0) {
-            const Device& device = circuit_.devices[column.p];
-            Coord bottom = device_bottom('p', device.width);
-            high = std::max(high, bottom + device.width + endcap);
-            gates.push_back({bottom, bottom + device.width});
-        }
-        if (column.n >= 0 && column.p >= 0 && circuit_.devices[column.n].length != circuit_.devices[column.p].length)
-            throw GenError("CG-043", circuit_.cell + ": devices " + circuit_.devices[column.n].name + " and " +
-                                         circuit_.devices[column.p].name + " share a poly column but differ in length");
-        std::sort(gates.begin(), gates.end());
-        Coord y = low;
-        for (const auto& [g0, g1] : gates) {
-            if (g0 > y) add(Layer::Poly, {column.x - length / 2, y, column.x + length / 2, g0}, column.gate);
-            y = g1;
-        }
-        if (high > y) add(Layer::Poly, {column.x - length / 2, y, column.x + length / 2, high}, column.gate);
     }
 }
 
@@ -399,7 +408,8 @@ CellLayout Drawing::run() {
     draw_rails_and_wells();
     draw_row('n');
     draw_row('p');
-    draw_gates();
+    draw_lines();
+    gate_sites();
     add_labels();
 
     layout_.properties.push_back({"FIXED_BBOX", "0 0 " + std::to_string(layout_.width) + " " + std::to_string(layout_.height)});

@@ -26,6 +26,29 @@ double parameter(const netlist::Element& element, const std::string& key, const 
     }
 }
 
+// m, nf and mult of exactly 1 change nothing, and any other value or parameter
+// would be dropped and the device drawn too small
+void check_parameters(const netlist::Element& element, const std::string& cell, const std::string& file) {
+    for (const auto& [key, text] : element.params) {
+        if (key == "w" || key == "l") continue;
+        bool multiplier = key == "m" || key == "nf" || key == "mult";
+        if (multiplier && parameter(element, key, cell, file) == 1.0) continue;
+        throw GenError("CG-012", cell + ": device " + element.name + " has " + key + "=" + text +
+                                     ", which cellgen does not draw (it reads w and l, and m, nf and mult only as 1)");
+    }
+}
+
+std::string number_text(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+std::string count_text(double count) {
+    if (count < 1e15) return std::to_string(static_cast<long long>(count));
+    return number_text(count);
+}
+
 Coord on_grid(const Tech& tech, double value, const std::string& what) {
     try {
         return tech.to_db(value);
@@ -54,6 +77,18 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
     for (const char* supply : {"VPWR", "VGND", "VPB", "VNB"})
         if (!ports.count(supply)) throw GenError("CG-013", cell + ": schematic has no port " + supply);
 
+    int most_columns = tech.limit("poly_columns");
+    std::string limit_where = "limit poly_columns at " + tech.limit_source("poly_columns");
+    double half_unit = tech.unit_um() / 2;
+
+    struct Fold {
+        Device device;
+        int fingers = 1;
+        Coord finger = 0;
+    };
+    std::vector<Fold> folds;
+    std::map<char, int> row_fingers;
+
     for (const auto& element : subckt->elements) {
         if (element.kind != 'X' && element.kind != 'M')
             throw GenError("CG-014", cell + ": device " + element.name + " is not a transistor");
@@ -81,23 +116,35 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
             throw GenError("CG-016", cell + ": device " + device.name + " has bulk " + device.bulk + ", the row needs " +
                                          expected_bulk);
 
+        check_parameters(element, cell, schematic);
         double width = parameter(element, "w", cell, schematic);
         double length = parameter(element, "l", cell, schematic);
         std::string where = cell + ": device " + device.name;
-        device.length = on_grid(tech, length, where + " l=" + std::to_string(length));
-        bool length_ok = false;
-        for (Coord allowed : rule->lengths) length_ok = length_ok || allowed == device.length;
-        if (!length_ok)
-            throw GenError("CG-015", cell + ": device " + device.name + " has l=" + std::to_string(length) +
-                                         ", which the rule table does not hold for " + element.model);
 
+        // Sizes are held to the table and the limits in um first, because a
+        // value such as 1e300 would overflow the conversion to database units.
+        bool listed = false;
+        for (Coord allowed : rule->lengths) listed = listed || std::fabs(length - tech.to_um(allowed)) < half_unit;
+        if (!listed)
+            throw GenError("CG-015", where + " has l=" + number_text(length) + ", which the rule table does not hold for " +
+                                         element.model);
+
+        if (width < tech.rule_um("diff_width_min") - half_unit)
+            throw GenError("CG-017", where + " is " + number_text(width) + " um wide, under " + tech.source("diff_width_min"));
+
+        std::string row_rule = rule->row == 'n' ? "ndiff_width_max" : "pdiff_width_max";
+        double row_max_um = tech.rule_um(row_rule);
+        if (width > most_columns * row_max_um + half_unit)
+            throw GenError("CG-023", where + " is " + number_text(width) + " um wide and needs " +
+                                         count_text(std::ceil(width / row_max_um - 1e-6)) + " fingers of " +
+                                         number_text(row_max_um) + " um, more than the " + std::to_string(most_columns) +
+                                         " poly columns a cell may hold (" + limit_where + ")");
+
+        device.length = on_grid(tech, length, where + " l=" + std::to_string(length));
         Coord total = on_grid(tech, width, where + " w=" + std::to_string(width));
-        if (total < tech.rule("diff_width_min"))
-            throw GenError("CG-017", cell + ": device " + device.name + " is " + std::to_string(width) +
-                                         " um wide, under " + tech.source("diff_width_min"));
 
         // fold a device wider than its row into equal fingers
-        Coord row_max = tech.rule(rule->row == 'n' ? "ndiff_width_max" : "pdiff_width_max");
+        Coord row_max = tech.rule(row_rule);
         int fingers = int((total + row_max - 1) / row_max);
         Coord finger = total / fingers;
         if (finger * fingers != total)
@@ -107,13 +154,24 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
             throw GenError("CG-017", cell + ": device " + device.name + " is wider than its row and its " + std::to_string(fingers) +
                                          " fingers would be " + std::to_string(tech.to_um(finger)) + " um wide, under " +
                                          tech.source("diff_width_min"));
-        for (int index = 0; index < fingers; ++index) {
-            Device part = device;
-            part.width = finger;
-            if (fingers > 1) part.name = device.name + "_f" + std::to_string(index);
+
+        // every finger takes a poly column of its own in its row
+        int& in_row = row_fingers[rule->row];
+        in_row += fingers;
+        if (in_row > most_columns)
+            throw GenError("CG-033", where + " brings the " + std::string(1, rule->row) + " row to " + std::to_string(in_row) +
+                                         " fingers, one poly column each, more than the placer orders exactly (" +
+                                         std::to_string(most_columns) + ", " + limit_where + ")");
+        folds.push_back({device, fingers, finger});
+    }
+
+    for (const auto& fold : folds)
+        for (int index = 0; index < fold.fingers; ++index) {
+            Device part = fold.device;
+            part.width = fold.finger;
+            if (fold.fingers > 1) part.name = fold.device.name + "_f" + std::to_string(index);
             circuit.devices.push_back(part);
         }
-    }
     return circuit;
 }
 

@@ -7,6 +7,7 @@
 
 #include "circuit.hpp"
 #include "error.hpp"
+#include "landing.hpp"
 #include "mag_writer.hpp"
 #include "tech.hpp"
 
@@ -54,6 +55,10 @@ Result generate(const Request& request, std::ostream* log) {
             result.placement = spread(least, least.sites + extra + 1, tech);
         }
     }
+
+    auto fewest = fewest_free_landings(check_landings(result.layout, circuit, tech));
+    result.landings = fewest ? *fewest : 0;
+    result.met1_um2 = internal_met1_area(result.layout, tech);
 
     std::ostringstream text;
     writer.write(result.layout, text);

@@ -21,6 +21,8 @@ struct Result {
     Placement placement;
     RouteStats stats;
     CellLayout layout;
+    size_t landings = 0;    // least free landings over the signal pins
+    double met1_um2 = 0;    // met1 between the rails
 };
 
 // schematic and layout file to .mag text: place, build, route, write

@@ -1,6 +1,8 @@
 #include <chrono>
 #include <cstdlib>
+#include <iomanip>
 #include <iostream>
+#include <sstream>
 #include <string>
 
 #include "flow.hpp"
@@ -49,11 +51,16 @@ int main(int argc, char** argv) {
     try {
         auto start = std::chrono::steady_clock::now();
         cellgen::Result result = cellgen::generate(request, verbose ? &std::cerr : nullptr);
+
+        std::ostringstream met1;
+        met1 << std::fixed << std::setprecision(3) << result.met1_um2;
+
         cellgen::write_atomically(out_path, result.mag, request.cell);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         std::cout << request.cell << ": " << result.placement.sites << " sites, " << result.placement.columns.size()
                   << " columns, " << result.placement.breaks << " diffusion breaks, " << result.stats.vias << " mcon, "
-                  << result.stats.iterations << " routing passes, " << seconds << " s\n";
+                  << result.stats.iterations << " routing passes, " << met1.str() << " um2 internal met1, at least " << result.landings << " free landings per pin"
+                  << ", " << seconds << " s\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << error.what() << "\n";

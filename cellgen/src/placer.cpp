@@ -15,7 +15,6 @@ std::string right_net(const Device& device, bool flip) { return flip ? device.so
 
 namespace {
 
-constexpr int kMaxColumns = 16;
 constexpr int kMaxPairings = 64;
 
 struct Spacing {
@@ -233,10 +232,12 @@ Placement EulerPlacer::place(const Circuit& circuit, const LayoutSpec& spec, con
     // the exact search grows as 2^columns, so wide cells try fewer pairings
     auto options = pairings(circuit);
     if (!options.empty() && options.front().size() > 10) options.resize(std::min<size_t>(options.size(), 4));
+    int most_columns = tech.limit("poly_columns");
     for (const auto& columns : options) {
-        if (int(columns.size()) > kMaxColumns)
+        if (int(columns.size()) > most_columns)
             throw GenError("CG-033", circuit.cell + ": " + std::to_string(columns.size()) +
-                                         " columns is more than the placer orders exactly (" + std::to_string(kMaxColumns) + ")");
+                                         " columns is more than the placer orders exactly (" + std::to_string(most_columns) +
+                                         ", limit poly_columns at " + tech.limit_source("poly_columns") + ")");
         std::vector<int> before(columns.size(), 0);
         std::vector<int> ranked;
         for (const auto& name : spec.order)

@@ -20,15 +20,17 @@ namespace cellgen {
 
 namespace {
 
-enum class Kind { Node, Wire, Via, Pin };
+enum class Kind { Node, Wire, Via, Pin, Pad };
 
 struct Element {
     Kind kind = Kind::Node;
     std::vector<Shape> shapes;
+    std::vector<Shape> clearance;    // kept free of other nets but never drawn: a pin's landings
     double base = 0;
+    int site = -1;                   // gate site of a pad option
     std::vector<int> conflicts;      // other elements too close on some layer
-    std::vector<int> cut_conflicts;  // vias whose cuts are too close, whatever their net
-    std::string owner;               // the one net that may use it, for pins
+    std::vector<int> cut_conflicts;  // elements that clash whatever their net: close cuts, pads of other sites
+    std::string owner;               // the one net that may use it, for pins and pads
 };
 
 struct EdgeData {
@@ -61,6 +63,7 @@ private:
     void find_conflicts();
     std::vector<char> usable_for(const std::string& net) const;
     void add_pins();
+    void add_gate_sites();
     void negotiate(RouteStats& stats);
     void collect_groups(NetTask& task);
     double cost(int element, int net) const;
@@ -85,6 +88,7 @@ private:
     double present_ = 0;
     std::vector<NetTask> tasks_;
     std::map<std::string, int> pin_sinks_;
+    std::vector<int> site_sinks_;
     std::vector<Shape> keepouts_;  // places where a net left a gap it could not close
 };
 
@@ -93,6 +97,8 @@ Coord Maze::spacing(Layer layer) const {
         case Layer::Locali: return tech_.rule("li_spacing");
         case Layer::Metal1: return tech_.rule("met1_spacing");
         case Layer::Viali: return tech_.rule("mcon_spacing");
+        case Layer::Poly: return tech_.rule("poly_spacing");
+        case Layer::Polycont: return tech_.rule("licon_spacing");
         default: return 0;
     }
 }
@@ -128,13 +134,20 @@ void Maze::build_grid() {
         elements_.push_back(std::move(element));
         boost::add_edge(size_t(a), size_t(b), EdgeData{id}, graph_);
     };
+
+    // met1 runs along the block router's met1 tracks and lands on them, so each
+    // run takes one track from the block; it crosses tracks only at a higher cost
+    auto on_track = [&](int row) {
+        return (y_of(row) - tech_.grid("pin_row_offset")) % tech_.grid("pin_row_pitch") == 0;
+    };
+    double unit_across = tech_.cost("met1_across") / double(tech_.grid("row_pitch"));
     for (int layer = 0; layer < 2; ++layer) {
         Layer paint = layer == 0 ? Layer::Locali : Layer::Metal1;
         double unit = layer == 0 ? unit_li : unit_met1;
         for (int column = 0; column < columns_; ++column)
             for (int row = 0; row < rows_; ++row) {
                 Rect here = centred(x_of(column), y_of(row), wire, wire);
-                if (column + 1 < columns_) {
+                if (column + 1 < columns_ && (layer == 0 || on_track(row))) {
                     Element element;
                     element.kind = Kind::Wire;
                     element.shapes.push_back({paint, here.hull(centred(x_of(column + 1), y_of(row), wire, wire)), ""});
@@ -145,13 +158,14 @@ void Maze::build_grid() {
                     Element element;
                     element.kind = Kind::Wire;
                     element.shapes.push_back({paint, here.hull(centred(x_of(column), y_of(row + 1), wire, wire)), ""});
-                    element.base = unit * double(tech_.grid("row_pitch"));
+                    element.base = (layer == 0 ? unit : unit_across) * double(tech_.grid("row_pitch"));
                     add_edge(vertex(layer, column, row), vertex(layer, column, row + 1), element);
                 }
             }
     }
     for (int column = 0; column < columns_; ++column)
         for (int row = 0; row < rows_; ++row) {
+            if (!on_track(row)) continue;
             Element via;
             via.kind = Kind::Via;
             via.shapes.push_back({Layer::Locali, centred(x_of(column), y_of(row), wire, wire), ""});
@@ -162,17 +176,50 @@ void Maze::build_grid() {
         }
 }
 
+// Pairs are found by a sweep over the elements' extents along x. A landing's
+// clearance clashes with drawn met1 and mcon only, never with another landing.
 void Maze::find_conflicts() {
-    for (size_t a = 0; a < elements_.size(); ++a)
-        for (size_t b = a + 1; b < elements_.size(); ++b) {
+    Coord reach = 0;
+    for (Layer layer : {Layer::Locali, Layer::Metal1, Layer::Viali, Layer::Poly, Layer::Polycont})
+        reach = std::max(reach, spacing(layer));
+    std::vector<Rect> extent(elements_.size());
+    std::vector<size_t> order;
+    for (size_t e = 0; e < elements_.size(); ++e) {
+        bool any = false;
+        for (const auto* list : {&elements_[e].shapes, &elements_[e].clearance})
+            for (const auto& shape : *list) {
+                extent[e] = any ? extent[e].hull(shape.rect) : shape.rect;
+                any = true;
+            }
+        if (any) order.push_back(e);
+    }
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return extent[a].x0 < extent[b].x0; });
+
+    auto close = [&](const Shape& sa, const Shape& sb) {
+        return sa.layer == sb.layer && too_close(sa.rect, sb.rect, spacing(sa.layer));
+    };
+    for (size_t i = 0; i < order.size(); ++i) {
+        size_t a = order[i];
+        for (size_t j = i + 1; j < order.size(); ++j) {
+            size_t b = order[j];
+            if (extent[b].x0 >= extent[a].x1 + reach) break;
+            const Element& ea = elements_[a];
+            const Element& eb = elements_[b];
             bool clash = false, cut_clash = false;
-            for (const auto& sa : elements_[a].shapes)
-                for (const auto& sb : elements_[b].shapes) {
-                    if (sa.layer != sb.layer) continue;
-                    if (!too_close(sa.rect, sb.rect, spacing(sa.layer))) continue;
+            for (const auto& sa : ea.shapes) {
+                for (const auto& sb : eb.shapes) {
+                    if (!close(sa, sb)) continue;
                     clash = true;
                     if (sa.layer == Layer::Viali) cut_clash = true;
+                    // same-net pads of two sites may merge, but must not come close without touching
+                    if (ea.site >= 0 && eb.site >= 0 && ea.site != eb.site &&
+                        (sa.layer == Layer::Polycont || (sa.layer == Layer::Poly && !sa.rect.touches(sb.rect))))
+                        cut_clash = true;
                 }
+                for (const auto& sb : eb.clearance) clash = clash || close(sa, sb);
+            }
+            for (const auto& sa : ea.clearance)
+                for (const auto& sb : eb.shapes) clash = clash || close(sa, sb);
             if (clash) {
                 elements_[a].conflicts.push_back(int(b));
                 elements_[b].conflicts.push_back(int(a));
@@ -182,6 +229,7 @@ void Maze::find_conflicts() {
                 elements_[b].cut_conflicts.push_back(int(a));
             }
         }
+    }
 }
 
 std::vector<char> Maze::usable_for(const std::string& net) const {
@@ -192,26 +240,59 @@ std::vector<char> Maze::usable_for(const std::string& net) const {
         for (const auto& keep : keepouts_)
             for (const auto& shape : elements_[e].shapes)
                 if (keep.net == net && keep.layer == shape.layer && shape.rect.overlaps(keep.rect)) usable[e] = 0;
-        for (const auto& shape : elements_[e].shapes) {
-            if (shape.rect.x0 < edge_li || shape.rect.x1 > layout_.width - edge_li) usable[e] = 0;
-            for (const auto& fixed : layout_.shapes) {
-                if (fixed.layer != shape.layer || fixed.net == net) continue;
-                if (too_close(shape.rect, fixed.rect, spacing(shape.layer))) usable[e] = 0;
+        for (const auto* list : {&elements_[e].shapes, &elements_[e].clearance}) {
+            Coord margin = list == &elements_[e].shapes ? edge_li : 0;
+            for (const auto& shape : *list) {
+                if (shape.rect.x0 < margin || shape.rect.x1 > layout_.width - margin) usable[e] = 0;
+                for (const auto& fixed : layout_.shapes) {
+                    if (!usable[e]) break;
+                    if (fixed.layer != shape.layer || fixed.net == net) continue;
+                    if (too_close(shape.rect, fixed.rect, spacing(shape.layer))) usable[e] = 0;
+                }
+                if (!usable[e]) break;
             }
-            if (!usable[e]) break;
         }
     }
     return usable;
 }
 
-// Each port gets one sink vertex, joined to every vertical li stub over two
-// access points of the block router's track grid. Reaching the sink occupies
+// A grid node joins a pin stub or a pad only where it lies wholly across the
+// shape, so the two never meet at a neck narrower than li.1.
+bool joins(const Rect& node, const Rect& shape) {
+    if (!node.overlaps(shape)) return false;
+    return (node.x0 >= shape.x0 && node.x1 <= shape.x1) || (node.y0 >= shape.y0 && node.y1 <= shape.y1);
+}
+
+// Each port gets one sink vertex, joined through a stub of li1 to every grid
+// vertex under it. A stub joins two neighbouring landings of the block router
+// (crossings of its li1 or met1 tracks with its met1 tracks), and keeps both
+// landing pads clear of other nets' met1 and mcon. Reaching the sink occupies
 // the stub, so pins take part in the negotiation like any wire.
 void Maze::add_pins() {
-    Coord wire = std::max(tech_.rule("li_width"), tech_.rule("mcon_size"));
-    Coord pin_x0 = tech_.grid("pin_column_offset"), pin_dx = tech_.grid("pin_column_pitch");
-    Coord pin_y0 = tech_.grid("pin_row_offset"), pin_dy = tech_.grid("pin_row_pitch");
+    Coord cut = tech_.rule("mcon_size");
+    Coord pad_x = tech_.rule("landing_pad_width");
+    Coord pad_y = tech_.rule("landing_pad_height");
+    Coord row_y0 = tech_.grid("pin_row_offset"), row_dy = tech_.grid("pin_row_pitch");
     double unit = tech_.cost("li1_step") / double(tech_.grid("row_pitch"));
+
+    std::vector<std::vector<Coord>> tracks;
+    for (const auto& [offset, pitch] : {std::pair{"pin_column_offset", "pin_column_pitch"}, {"pin_met1_column_offset", "pin_met1_column_pitch"}}) {
+        std::vector<Coord> xs;
+        for (Coord x = tech_.grid(offset); x < layout_.width; x += tech_.grid(pitch)) xs.push_back(x);
+        tracks.push_back(xs);
+    }
+    std::set<Coord> columns;
+    for (const auto& xs : tracks) columns.insert(xs.begin(), xs.end());
+    std::vector<Coord> rows;
+    for (Coord y = row_y0; y <= tech_.grid("row_last"); y += row_dy)
+        if (y >= tech_.grid("row_first")) rows.push_back(y);
+
+    std::vector<std::pair<std::pair<Coord, Coord>, std::pair<Coord, Coord>>> stubs;
+    for (Coord x : columns)
+        for (size_t k = 0; k + 1 < rows.size(); ++k) stubs.push_back({{x, rows[k]}, {x, rows[k + 1]}});
+    for (const auto& xs : tracks)
+        for (size_t k = 0; k + 1 < xs.size(); ++k)
+            for (Coord y : rows) stubs.push_back({{xs[k], y}, {xs[k + 1], y}});
 
     for (const auto& port : circuit_.ports) {
         if (!circuit_.is_signal_port(port)) continue;
@@ -227,23 +308,60 @@ void Maze::add_pins() {
         elements_.push_back(node);
         pin_sinks_[port] = sink;
 
-        for (int column = 0; column < columns_; ++column) {
-            Coord x = x_of(column);
-            if ((x - pin_x0) % pin_dx != 0) continue;
-            for (int row = 0; row + 2 < rows_; ++row) {
-                Coord y = y_of(row);
-                if ((y - pin_y0) % pin_dy != 0 || y_of(row + 2) - y != pin_dy) continue;
-                Element stub;
-                stub.kind = Kind::Pin;
-                stub.owner = port;
-                stub.shapes.push_back({Layer::Locali, centred(x, y, wire, wire).hull(centred(x, y_of(row + 2), wire, wire)), ""});
-                stub.base = unit * double(pin_dy);
-                if (side == PinSide::Left) stub.base += tech_.cost("pin_side") * double(x) / double(layout_.width);
-                if (side == PinSide::Right) stub.base += tech_.cost("pin_side") * double(layout_.width - x) / double(layout_.width);
-                int id = int(elements_.size());
-                elements_.push_back(stub);
-                boost::add_edge(size_t(vertex(0, column, row + 1)), size_t(sink), EdgeData{id}, graph_);
+        for (const auto& [from, to] : stubs) {
+            Element stub;
+            stub.kind = Kind::Pin;
+            stub.owner = port;
+            Rect li = centred(from.first, from.second, cut, cut).hull(centred(to.first, to.second, cut, cut));
+            stub.shapes.push_back({Layer::Locali, li, ""});
+            for (const auto& [x, y] : {from, to}) {
+                stub.clearance.push_back({Layer::Metal1, centred(x, y, pad_x, pad_y), ""});
+                stub.clearance.push_back({Layer::Viali, centred(x, y, cut, cut), ""});
             }
+            Coord x = (li.x0 + li.x1) / 2;
+            stub.base = unit * double(std::max(li.width(), li.height()) - cut);
+            if (side == PinSide::Left) stub.base += tech_.cost("pin_side") * double(x) / double(layout_.width);
+            if (side == PinSide::Right) stub.base += tech_.cost("pin_side") * double(layout_.width - x) / double(layout_.width);
+            int id = int(elements_.size());
+            elements_.push_back(stub);
+            for (int column = 0; column < columns_; ++column)
+                for (int row = 0; row < rows_; ++row) {
+                    int v = vertex(0, column, row);
+                    if (joins(elements_[size_t(vertex_element_[size_t(v)])].shapes[0].rect, li))
+                        boost::add_edge(size_t(v), size_t(sink), EdgeData{id}, graph_);
+                }
+        }
+    }
+}
+
+// Each gate site gets a sink vertex of its net, joined through each of its
+// pad options to the grid vertices under the option's li1.
+void Maze::add_gate_sites() {
+    for (size_t index = 0; index < layout_.gates.size(); ++index) {
+        const GateSite& site = layout_.gates[index];
+        int sink = int(boost::add_vertex(graph_));
+        Element node;
+        node.kind = Kind::Node;
+        node.owner = site.net;
+        vertex_element_.push_back(int(elements_.size()));
+        elements_.push_back(node);
+        site_sinks_.push_back(sink);
+
+        for (const auto& option : site.options) {
+            Element pad;
+            pad.kind = Kind::Pad;
+            pad.owner = site.net;
+            pad.site = int(index);
+            for (const auto& shape : option.shapes) pad.shapes.push_back({shape.layer, shape.rect, ""});
+            pad.base = tech_.cost("node_step");
+            int id = int(elements_.size());
+            elements_.push_back(pad);
+            for (int column = 0; column < columns_; ++column)
+                for (int row = 0; row < rows_; ++row) {
+                    int v = vertex(0, column, row);
+                    if (joins(elements_[size_t(vertex_element_[size_t(v)])].shapes[0].rect, option.li))
+                        boost::add_edge(size_t(v), size_t(sink), EdgeData{id}, graph_);
+                }
         }
     }
 }
@@ -286,6 +404,8 @@ void Maze::collect_groups(NetTask& task) {
         vertices.erase(std::unique(vertices.begin(), vertices.end()), vertices.end());
         task.groups.push_back(vertices);
     }
+    for (size_t index = 0; index < layout_.gates.size(); ++index)
+        if (layout_.gates[index].net == task.name) task.groups.push_back({site_sinks_[index]});
     auto sink = pin_sinks_.find(task.name);
     if (sink != pin_sinks_.end()) task.groups.push_back({sink->second});
 }
@@ -332,8 +452,10 @@ bool Maze::connect(int net, std::vector<int>& tree, const std::vector<std::vecto
     std::vector<int> via_edge(count, -1), previous(count, -1);
     using Item = std::tuple<double, int>;
     std::priority_queue<Item, std::vector<Item>, std::greater<Item>> open;
+    // a sink is never a way through, but a net of sinks alone starts from one
+    int start_sink = tree.size() == 1 && tree[0] >= grid_vertices ? tree[0] : -1;
     for (int v : tree) {
-        if (v >= grid_vertices) continue;  // a pin sink is never a way through
+        if (v >= grid_vertices && v != start_sink) continue;
         distance[size_t(v)] = 0;
         open.push({heuristic(v), v});
     }
@@ -365,13 +487,13 @@ bool Maze::connect(int net, std::vector<int>& tree, const std::vector<std::vecto
             found = u;
             break;
         }
-        if (u >= grid_vertices) continue;
+        if (u >= grid_vertices && u != start_sink) continue;
         for (auto [edge, end] = boost::out_edges(size_t(u), graph_); edge != end; ++edge) {
             int v = int(boost::target(*edge, graph_));
             int wire = graph_[*edge].element;
             int node = vertex_element_[size_t(v)];
             if (!task.usable[size_t(wire)] || !task.usable[size_t(node)]) continue;
-            if (elements_[size_t(wire)].kind == Kind::Via && blocked_cut(wire)) continue;
+            if ((elements_[size_t(wire)].kind == Kind::Via || elements_[size_t(wire)].kind == Kind::Pad) && blocked_cut(wire)) continue;
             if (strict && (crowded(wire) || crowded(node))) continue;
             double step = cost(wire, net) + cost(node, net);
             if (distance[size_t(u)] + step < distance[size_t(v)]) {
@@ -407,8 +529,27 @@ void Maze::route_net(int net) {
         if (at != list.end()) list.erase(at);
     }
     task.route.clear();
+    if (task.groups.size() == 1 && task.groups[0].front() >= 2 * columns_ * rows_) {
+        // a gate that nothing else joins still gets its contact
+        int sink = task.groups[0].front();
+        int best = -1;
+        for (auto [edge, end] = boost::out_edges(size_t(sink), graph_); edge != end; ++edge) {
+            int element = graph_[*edge].element;
+            if (task.usable[size_t(element)] && (best < 0 || cost(element, net) < cost(best, net))) best = element;
+        }
+        if (best < 0) return;
+        for (int element : {best, vertex_element_[size_t(sink)]}) {
+            task.route.push_back(element);
+            occupants_[size_t(element)].push_back(net);
+        }
+        return;
+    }
     if (task.groups.size() < 2) return;
 
+    // grid terminals first, so that only a net of sinks alone starts from one
+    int grid_vertices = 2 * columns_ * rows_;
+    std::stable_partition(task.groups.begin(), task.groups.end(),
+                          [&](const std::vector<int>& group) { return group.front() < grid_vertices; });
     std::vector<int> tree = task.groups[0];
     std::vector<std::vector<int>> pending(task.groups.begin() + 1, task.groups.end());
     while (!pending.empty()) {
@@ -594,10 +735,12 @@ void Maze::negotiate(RouteStats& stats) {
 RouteStats Maze::run() {
     build_grid();
     add_pins();
+    add_gate_sites();
     find_conflicts();
 
     std::set<std::string> nets;
     for (const auto& terminal : layout_.terminals) nets.insert(terminal.net);
+    for (const auto& site : layout_.gates) nets.insert(site.net);
     for (const auto& port : circuit_.ports)
         if (circuit_.is_signal_port(port)) nets.insert(port);
     for (const auto& net : nets) {
@@ -622,6 +765,22 @@ RouteStats Maze::run() {
             task.groups.clear();
             task.usable = usable_for(task.name);
             collect_groups(task);
+        }
+        for (size_t index = 0; index < layout_.gates.size(); ++index) {
+            const GateSite& site = layout_.gates[index];
+            const NetTask* owner = nullptr;
+            for (const auto& task : tasks_)
+                if (task.name == site.net) owner = &task;
+            bool reachable = false;
+            for (auto [edge, end] = boost::out_edges(size_t(site_sinks_[index]), graph_); edge != end; ++edge) {
+                int v = int(boost::target(*edge, graph_));
+                reachable = reachable || (owner && owner->usable[size_t(graph_[*edge].element)] &&
+                                          owner->usable[size_t(vertex_element_[size_t(v)])]);
+            }
+            if (!reachable)
+                throw GenError("CG-041", circuit_.cell + ": no room for the gate contact of device " + site.device + " on net " +
+                                             site.net + " (" + tech_.source("polylicon_diff_spacing") + ", " +
+                                             tech_.source("poly_spacing") + ", " + tech_.source("li_spacing") + ")");
         }
 
         // net order: most terminal groups first, then by name

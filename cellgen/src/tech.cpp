@@ -21,6 +21,21 @@ double number(const std::string& text, const std::string& where) {
     throw GenError("CG-002", "technology " + where + ": '" + text + "' is not a number");
 }
 
+// The placer keeps each set of placed columns as the bits of an int, so a
+// column limit past 30 would overflow its search.
+constexpr int kMostPolyColumns = 30;
+
+int poly_columns(const std::string& text, const std::string& where) {
+    try {
+        size_t used = 0;
+        int value = std::stoi(text, &used);
+        if (used == text.size() && value >= 1 && value <= kMostPolyColumns) return value;
+    } catch (const std::exception&) {
+    }
+    throw GenError("CG-002", "technology " + where + ": limit poly_columns must be a whole number from 1 to " +
+                                 std::to_string(kMostPolyColumns) + ", not '" + text + "'");
+}
+
 }  // namespace
 
 Tech Tech::load(const std::string& path) {
@@ -46,6 +61,14 @@ Tech Tech::load(const std::string& path) {
             tech.grid_[tokens[1]] = number(tokens[2], where);
         } else if (key == "cost" && tokens.size() == 3) {
             tech.costs_[tokens[1]] = number(tokens[2], where);
+        } else if (key == "limit" && tokens.size() == 3) {
+            if (tokens[1] != "poly_columns")
+                throw GenError("CG-002", "technology " + where + ": unknown limit " + tokens[1]);
+            auto given = tech.limits_.find(tokens[1]);
+            if (given != tech.limits_.end())
+                throw GenError("CG-002", "technology " + where + ": limit " + tokens[1] + " is already given at " +
+                                             given->second.where);
+            tech.limits_[tokens[1]] = {poly_columns(tokens[2], where), where};
         } else if (key == "device" && tokens.size() >= 5) {
             DeviceRule device;
             device.model = tokens[1];
@@ -97,6 +120,18 @@ double Tech::cost(const std::string& name) const {
     auto found = costs_.find(name);
     if (found == costs_.end()) throw GenError("CG-004", "technology " + path_ + " has no cost " + name);
     return found->second;
+}
+
+int Tech::limit(const std::string& name) const {
+    auto found = limits_.find(name);
+    if (found == limits_.end()) throw GenError("CG-004", "technology " + path_ + " has no limit " + name);
+    return found->second.count;
+}
+
+const std::string& Tech::limit_source(const std::string& name) const {
+    auto found = limits_.find(name);
+    if (found == limits_.end()) throw GenError("CG-004", "technology " + path_ + " has no limit " + name);
+    return found->second.where;
 }
 
 const DeviceRule* Tech::device(const std::string& model) const {

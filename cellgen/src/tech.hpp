@@ -20,6 +20,11 @@ struct RuleValue {
     std::string source;
 };
 
+struct LimitValue {
+    int count = 0;
+    std::string where;  // file:line of the limit line
+};
+
 class Tech {
 public:
     static Tech load(const std::string& path);
@@ -33,6 +38,8 @@ public:
     const std::string& source(const std::string& name) const;
     Coord grid(const std::string& name) const;
     double cost(const std::string& name) const;
+    int limit(const std::string& name) const;
+    const std::string& limit_source(const std::string& name) const;
     const DeviceRule* device(const std::string& model) const;
 
 private:
@@ -40,6 +47,7 @@ private:
     std::map<std::string, RuleValue> rules_;
     std::map<std::string, double> grid_;
     std::map<std::string, double> costs_;
+    std::map<std::string, LimitValue> limits_;
     std::vector<DeviceRule> devices_;
     std::string path_;
 };
