@@ -283,8 +283,10 @@ std::vector<PadOption> Drawing::pad_options(size_t first, size_t last) const {
                 }
                 poly.push_back(pad);
 
+                // kit cells draw npc up to their edges, so a neighbour's npc must keep the full npc.2 from it
+                Coord npc = tech_.rule("npc_licon_enclosure") + tech_.rule("npc_spacing");
                 bool fits = pad.x0 >= edge_poly && pad.x1 <= width - edge_poly && option.li.x0 >= edge_li &&
-                            option.li.x1 <= width - edge_li;
+                            option.li.x1 <= width - edge_li && cuts.front().x0 >= npc && cuts.back().x1 <= width - npc;
                 for (const auto& contact : cuts)
                     for (const auto& shape : layout_.shapes) {
                         if (!fits) break;

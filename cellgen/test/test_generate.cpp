@@ -159,18 +159,12 @@ TEST_CASE("17 columns, one more than the placer orders, fail with CG-033", "[pla
 
 // routing one site too narrow
 
-// The crowded gates once routed only one site wider. Since the router places
-// the gate contacts, the one case known to need the extra site is AOI21 at the
-// row limits, a listed miss of its own in test_row_limits.cpp.
-TEST_CASE("AOI21 at the row limits one site too narrow fails naming the net", "[route]") {
-    check_one_site_short("case_aoi21_limit", "row_limits.spice", "aoi21_limit_5sites.layout", 5, 6);
+TEST_CASE("crowded gates one site too narrow fail naming the net", "[route]") {
+    check_one_site_short("case_crowded_pins", "crowded.spice", "crowded_13sites.layout", 13, 14);
 }
 
-TEST_CASE("crowded gates route at their least width", "[route]") {
-    for (const char* cell : {"case_crowded", "case_crowded_pins"}) {
-        INFO(cell);
-        CHECK(cellgen::generate(request(cell, "crowded.spice")).placement.sites == 13);
-    }
+TEST_CASE("crowded gates with fewer pins route at their least width", "[route]") {
+    CHECK(cellgen::generate(request("case_crowded", "crowded.spice")).placement.sites == 13);
 }
 
 // aoi22 and xor2 needed a wider cell until gaps were closed by a window

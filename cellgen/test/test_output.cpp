@@ -162,7 +162,7 @@ TEST_CASE("failed run leaves neither a .mag nor a partial file", "[cli]") {
         fs::path out;
     };
     const Case cases[] = {
-        {"routing", request("case_aoi21_limit", "row_limits.spice", "aoi21_limit_5sites.layout"), scratch / "aoi21.mag"},
+        {"routing", request("case_crowded_pins", "crowded.spice", "crowded_13sites.layout"), scratch / "crowded.mag"},
         {"schematic", request("case_inv", "absent.spice"), scratch / "inv.mag"},
         {"unwritable", request("case_inv", "inv.spice"), scratch / "absent" / "inv.mag"},
     };

@@ -116,13 +116,14 @@ TEST_CASE("inverter, NAND2 and NOR2 generate at their least width from 0.42 um t
         }
 }
 
-// Listed misses: these route only one site wider than they are placed.
+// Listed miss: AOI21 with pfets of 0.70 um and wider routes only one site
+// wider than it is placed.
 TEST_CASE("AOI21 at the row limits generates at its least width", "[row-limits][!mayfail]") {
     cellgen::Request row = request("case_aoi21_limit", "row_limits.spice");
     CHECK(cellgen::generate(row).placement.sites == least_sites(row));
 }
 
-TEST_CASE("NAND3 with a 0.58 um nfet and a 0.84 um pfet generates at its least width", "[row-limits][!mayfail]") {
+TEST_CASE("NAND3 with a 0.58 um nfet and a 0.84 um pfet generates at its least width", "[row-limits]") {
     fs::path path = fs::temp_directory_path() / ("cellgen_nand3_" + std::to_string(::getpid()) + ".spice");
     std::ofstream(path) << ".subckt mid_nand3 A B C VGND VNB VPB VPWR Y\n"
                         << device("PA", "Y", "A", "VPWR", 'p', 0.84) << "\n" << device("PB", "Y", "B", "VPWR", 'p', 0.84) << "\n"
@@ -131,8 +132,9 @@ TEST_CASE("NAND3 with a 0.58 um nfet and a 0.84 um pfet generates at its least w
                         << "\n.ends\n";
     cellgen::Request mid{"mid_nand3", path.string(), CELLGEN_CASES "/free.layout", CELLGEN_TECH};
     int sites = cellgen::generate(mid).placement.sites;
+    int least = least_sites(mid);
     fs::remove(path);
-    CHECK(sites == least_sites(mid));
+    CHECK(sites == least);
 }
 
 // Fingers are equal and on the 5 nm grid, so 1.005 um cannot be split and

@@ -1,5 +1,6 @@
-* five small gates sharing inputs, and the same gates with X0 and X2 brought
-* out as pins; both once routed only one site wider than they are placed
+* five small gates sharing inputs; case_crowded routes at the width it is
+* placed in, and case_crowded_pins, the same gates with X0 and X2 brought out
+* as pins, only one site wider
 
 .subckt case_crowded A B VGND VNB VPB VPWR X3 X4
 XP0 X0 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
