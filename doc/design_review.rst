@@ -118,7 +118,7 @@ After the first cell, the plan changed its leakage physics, added a convergence 
      - medium
      - In lef/ifk_ll__dlrtp_1.lef, D's and RESET_B's landings each overlap the cell's own met1, so each has one free landing where the row template asks for two. OpenROAD still reaches them, and signoff's routed check asks only for DRC and LVS.
      - cellgen keeps other nets' met1 and mcon off two landings of every pin, and a cellgen test checks every pin of every cell.
-     - Not built yet (``plan:review-S4``), with the cellgen repair that must land before the routed block.
+     - Each pin stub of the router carries the block router's via at both of its landings as a clearance, and cellgen fails a cell whose pin keeps fewer than two free landings (CG-056). The cellgen case "every signal pin of every cell under cells/ keeps two free landings" covers both latches. Before the change dlrtn_1 had no free landing on GATE_N and RESET_B.
    * - S5
      - low
      - The nfet's drain-to-bulk current is about 10 fA at W = 0.42 um, at 25 and 100 degC, not below 5 fA, so stacking nfets removes at most a fifth of their 25 degC leakage.

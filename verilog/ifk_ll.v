@@ -33,14 +33,14 @@ module ifk_ll__dlrtp_1 (
     assign Q = state;
 
     specify
-        (posedge GATE => (Q +: D)) = (0.2880, 0.5466);
-        (D => Q) = (0.3073, 0.5553);
-        (RESET_B => Q) = (0.3133, 0.3426);
-        $setuphold(negedge GATE, posedge D, 0.2000, -0.1560);
-        $setuphold(negedge GATE, negedge D, 0.4320, -0.3200);
-        $recrem(posedge RESET_B, negedge GATE, 0.2080, -0.1600);
-        $width(posedge GATE, 0.4200);
-        $width(negedge RESET_B, 0.2440);
+        (posedge GATE => (Q +: D)) = (0.2996, 0.5410);
+        (D => Q) = (0.3125, 0.5615);
+        (RESET_B => Q) = (0.3215, 0.3522);
+        $setuphold(negedge GATE, posedge D, 0.1920, -0.1520);
+        $setuphold(negedge GATE, negedge D, 0.4480, -0.3520);
+        $recrem(posedge RESET_B, negedge GATE, 0.2080, -0.1680);
+        $width(posedge GATE, 0.4360);
+        $width(negedge RESET_B, 0.2520);
     endspecify
 
 endmodule
@@ -77,12 +77,12 @@ module ifk_ll__dlrtn_1 (
     assign Q = state;
 
     specify
-        (negedge GATE_N => (Q +: D)) = (0.4060, 0.4743);
-        (D => Q) = (0.2932, 0.5427);
-        (RESET_B => Q) = (0.3006, 0.3365);
-        $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1240);
+        (negedge GATE_N => (Q +: D)) = (0.4014, 0.4743);
+        (D => Q) = (0.2925, 0.5420);
+        (RESET_B => Q) = (0.3005, 0.3371);
+        $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1280);
         $setuphold(posedge GATE_N, negedge D, 0.4480, -0.3520);
-        $recrem(posedge RESET_B, posedge GATE_N, 0.1680, -0.1360);
+        $recrem(posedge RESET_B, posedge GATE_N, 0.1760, -0.1400);
         $width(negedge GATE_N, 0.3880);
         $width(negedge RESET_B, 0.2280);
     endspecify
