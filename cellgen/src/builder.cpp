@@ -1,7 +1,6 @@
 #include "builder.hpp"
 
 #include <algorithm>
-#include <functional>
 #include <map>
 #include <set>
 
