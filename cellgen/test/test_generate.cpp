@@ -17,37 +17,13 @@
 #include "flow.hpp"
 #include "placer.hpp"
 #include "tech.hpp"
+#include "support.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-cellgen::Request request(const std::string& cell, const std::string& schematic,
-                         const std::string& layout = "free.layout") {
-    return {cell, CELLGEN_CASES "/" + schematic, CELLGEN_CASES "/" + layout, CELLGEN_TECH};
-}
-
-cellgen::GenError failure(const cellgen::Request& request) {
-    try {
-        cellgen::generate(request);
-    } catch (const cellgen::GenError& error) {
-        return error;
-    }
-    FAIL("cellgen generated " << request.cell << " without an error");
-    throw std::logic_error("unreachable");
-}
-
-cellgen::Coord units(double um) { return std::llround(um / 0.005); }
-
-cellgen::Circuit circuit_of(const cellgen::Request& request) {
-    return cellgen::read_circuit(request.schematic, request.cell, cellgen::Tech::load(request.tech));
-}
-
-int least_sites(const cellgen::Request& request) {
-    cellgen::Tech tech = cellgen::Tech::load(request.tech);
-    cellgen::Circuit circuit = cellgen::read_circuit(request.schematic, request.cell, tech);
-    return cellgen::EulerPlacer().place(circuit, cellgen::LayoutSpec{}, tech).sites;
-}
+using namespace cellgen_test;
 
 // column holding the named device in either row
 int column_of(const cellgen::Placement& placement, const cellgen::Circuit& circuit, const std::string& device) {

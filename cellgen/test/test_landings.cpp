@@ -22,16 +22,17 @@
 #include "flow.hpp"
 #include "landing.hpp"
 #include "tech.hpp"
+#include "support.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
 
 namespace {
 
+using namespace cellgen_test;
+
 using cellgen::Blockage;
 using cellgen::Layer;
-
-cellgen::Coord units(double um) { return std::llround(um / 0.005); }
 
 cellgen::Rect box(double x0, double y0, double x1, double y1) { return {units(x0), units(y0), units(x1), units(y1)}; }
 
@@ -158,34 +159,6 @@ cellgen::Request cell_request(const fs::path& folder) {
 }
 
 const fs::path cells_folder = fs::path(CELLGEN_CASES) / ".." / ".." / ".." / "cells";
-
-std::string contents(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-// own folder per test process, because ctest may run tests in parallel
-struct Scratch {
-    fs::path path = fs::temp_directory_path() / ("cellgen_landings_" + std::to_string(::getpid()));
-    Scratch() {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
-
-int run_cellgen(const cellgen::Request& request, const fs::path& out, const fs::path& output, const fs::path& errors) {
-    std::string command = std::string("'") + CELLGEN_BINARY + "' --cell '" + request.cell + "' --schematic '" +
-                          request.schematic + "' --layout '" + request.layout + "' --tech '" + request.tech + "' --out '" +
-                          out.string() + "' >'" + output.string() + "' 2>'" + errors.string() + "'";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
 
 cellgen::Request nand2() {
     return {"case_nand2", CELLGEN_CASES "/nand2.spice", CELLGEN_CASES "/free.layout", CELLGEN_TECH};
@@ -480,9 +453,9 @@ TEST_CASE("every signal pin of every cell under cells/ keeps two free landings",
 // command line
 
 TEST_CASE("the summary line gives the internal met1 and the least free landings", "[landing][cli]") {
-    Scratch scratch;
-    fs::path out = scratch.path / "nand2.mag";
-    REQUIRE(run_cellgen(nand2(), out, scratch.path / "nand2.out", scratch.path / "nand2.err") == 0);
+    Scratch scratch("landings");
+    fs::path out = scratch / "nand2.mag";
+    REQUIRE(run_cellgen(nand2(), out, scratch / "nand2.err", scratch / "nand2.out") == 0);
     CHECK(fs::exists(out));
 
     cellgen::Result result = cellgen::generate(nand2());
@@ -492,14 +465,14 @@ TEST_CASE("the summary line gives the internal met1 and the least free landings"
     std::ostringstream met1;
     met1 << std::fixed << std::setprecision(3) << cellgen::internal_met1_area(result.layout, tech());
 
-    std::string summary = contents(scratch.path / "nand2.out");
+    std::string summary = contents(scratch / "nand2.out");
     CHECK_THAT(summary, ContainsSubstring(", " + met1.str() + " um2 internal met1, ") &&
                             ContainsSubstring(", at least " + std::to_string(*fewest) + " free landings per pin, "));
 }
 
 TEST_CASE("a pin short of landings fails the command line with CG-056 and no .mag", "[landing][cli]") {
     // the project's table, asking every pin for more landings than nand2 has
-    Scratch scratch;
+    Scratch scratch("landings");
     std::ifstream in(CELLGEN_TECH);
     std::ostringstream table;
     int replaced = 0;
@@ -512,14 +485,14 @@ TEST_CASE("a pin short of landings fails the command line with CG-056 and no .ma
     }
     REQUIRE(replaced == 1);
     cellgen::Request greedy = nand2();
-    greedy.tech = (scratch.path / "greedy.tech").string();
+    greedy.tech = (scratch / "greedy.tech").string();
     std::ofstream(greedy.tech) << table.str();
 
-    fs::path out = scratch.path / "nand2.mag";
-    CHECK(run_cellgen(greedy, out, scratch.path / "nand2.out", scratch.path / "nand2.err") == 1);
+    fs::path out = scratch / "nand2.mag";
+    CHECK(run_cellgen(greedy, out, scratch / "nand2.err", scratch / "nand2.out") == 1);
     CHECK_FALSE(fs::exists(out));
     CHECK_FALSE(fs::exists(out.string() + ".partial"));
-    std::string errors = contents(scratch.path / "nand2.err");
+    std::string errors = contents(scratch / "nand2.err");
     CHECK_THAT(errors, Catch::Matchers::StartsWith("CG-056 case_nand2: "));
     CHECK_THAT(errors, ContainsSubstring("pin A: ") && ContainsSubstring("pin B: ") && ContainsSubstring("pin Y: ") &&
                            ContainsSubstring("free landing"));

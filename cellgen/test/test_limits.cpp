@@ -19,6 +19,7 @@
 #include "error.hpp"
 #include "flow.hpp"
 #include "tech.hpp"
+#include "support.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::StartsWith;
@@ -26,52 +27,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using namespace cellgen_test;
+
 const char* kCases = "input_limits.spice";
-
-cellgen::Request request(const std::string& cell, const std::string& schematic = kCases) {
-    return {cell, CELLGEN_CASES "/" + schematic, CELLGEN_CASES "/free.layout", CELLGEN_TECH};
-}
-
-cellgen::GenError failure(const cellgen::Request& request) {
-    try {
-        cellgen::generate(request);
-    } catch (const cellgen::GenError& error) {
-        return error;
-    }
-    FAIL("cellgen generated " << request.cell << " without an error");
-    throw std::logic_error("unreachable");
-}
-
-cellgen::Circuit circuit_of(const cellgen::Request& request) {
-    return cellgen::read_circuit(request.schematic, request.cell, cellgen::Tech::load(request.tech));
-}
-
-long long units(double um) { return std::llround(um / 0.005); }
-
-std::string contents(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-// own directory per test process, because ctest may run tests in parallel
-class Scratch {
-public:
-    explicit Scratch(const std::string& name)
-        : path_(fs::temp_directory_path() / ("cellgen_limits_" + name + "_" + std::to_string(::getpid()))) {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    fs::path operator/(const std::string& name) const { return path_ / name; }
-
-private:
-    fs::path path_;
-};
 
 // line number of the poly column limit in the project's technology file
 int limit_line() {
@@ -105,20 +63,12 @@ fs::path tech_with_limit(const Scratch& scratch, const std::string& name, const 
     return path;
 }
 
-int run_cellgen(const cellgen::Request& request, const fs::path& out, const fs::path& errors) {
-    std::string command = std::string("'") + CELLGEN_BINARY + "' --cell '" + request.cell + "' --schematic '" +
-                          request.schematic + "' --layout '" + request.layout + "' --out '" + out.string() +
-                          "' >/dev/null 2>'" + errors.string() + "'";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
-
 }  // namespace
 
 // fingers of one device
 
 TEST_CASE("device folded into 16 fingers, the column limit, generates", "[limits]") {
-    cellgen::Request widest = request("case_fold16");
+    cellgen::Request widest = request("case_fold16", kCases);
     std::vector<cellgen::Coord> fingers;
     for (const auto& part : circuit_of(widest).devices)
         if (part.schematic == "XN") fingers.push_back(part.width);
@@ -129,7 +79,7 @@ TEST_CASE("device folded into 16 fingers, the column limit, generates", "[limits
 
 TEST_CASE("device one finger past the column limit fails with CG-023", "[limits]") {
     for (const auto& [cell, device] : {std::pair{"case_fold17", "XN"}, std::pair{"case_pfold17", "XP"}}) {
-        cellgen::GenError error = failure(request(cell));
+        cellgen::GenError error = failure(request(cell, kCases));
         INFO(error.what());
         CHECK(error.id() == "CG-023");
         CHECK_THAT(error.what(), ContainsSubstring(std::string(cell) + ": device " + device) &&
@@ -142,12 +92,12 @@ TEST_CASE("device one finger past the column limit fails with CG-023", "[limits]
 
 TEST_CASE("row of 16 fingers from two devices is read", "[limits]") {
     int fingers = 0;
-    for (const auto& part : circuit_of(request("case_row16")).devices) fingers += part.row == 'n';
+    for (const auto& part : circuit_of(request("case_row16", kCases)).devices) fingers += part.row == 'n';
     CHECK(fingers == 16);
 }
 
 TEST_CASE("row whose fingers together pass the column limit fails with CG-033", "[limits]") {
-    cellgen::GenError error = failure(request("case_row17"));
+    cellgen::GenError error = failure(request("case_row17", kCases));
     INFO(error.what());
     CHECK(error.id() == "CG-033");
     CHECK_THAT(error.what(), ContainsSubstring("case_row17: device XN2") && ContainsSubstring("n row to 17 fingers") &&
@@ -159,7 +109,7 @@ TEST_CASE("row whose fingers together pass the column limit fails with CG-033", 
 TEST_CASE("widths of 1e9 and 1e300 um fail with CG-023 naming the device", "[limits]") {
     for (const auto& [cell, device] : {std::pair{"case_w1e9", "XN"}, std::pair{"case_w1e300", "XP"}}) {
         auto start = std::chrono::steady_clock::now();
-        cellgen::GenError error = failure(request(cell));
+        cellgen::GenError error = failure(request(cell, kCases));
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         INFO(error.what());
         CHECK(error.id() == "CG-023");
@@ -169,14 +119,14 @@ TEST_CASE("widths of 1e9 and 1e300 um fail with CG-023 naming the device", "[lim
 }
 
 TEST_CASE("width of -1e300 um fails with CG-017 naming the device", "[limits]") {
-    cellgen::GenError error = failure(request("case_wneg"));
+    cellgen::GenError error = failure(request("case_wneg", kCases));
     INFO(error.what());
     CHECK(error.id() == "CG-017");
     CHECK_THAT(error.what(), ContainsSubstring("case_wneg: device XN") && ContainsSubstring("difftap.2"));
 }
 
 TEST_CASE("length of 1e30 um fails with CG-015 naming the device", "[limits]") {
-    cellgen::GenError error = failure(request("case_l1e30"));
+    cellgen::GenError error = failure(request("case_l1e30", kCases));
     INFO(error.what());
     CHECK(error.id() == "CG-015");
     CHECK_THAT(error.what(), ContainsSubstring("case_l1e30: device XN") && ContainsSubstring("l=1e+30"));
@@ -223,7 +173,7 @@ TEST_CASE("dlrtp_1 with a 1e9 um device fails at once on the command line and wr
 TEST_CASE("m=2, nf=2 and ad fail with CG-012 naming the parameter", "[limits]") {
     for (const auto& [cell, named] : {std::pair{"case_m2", "device XN has m=2"}, std::pair{"case_nf2", "device XP has nf=2"},
                                       std::pair{"case_ad", "device XN has ad=0.1176"}}) {
-        cellgen::GenError error = failure(request(cell));
+        cellgen::GenError error = failure(request(cell, kCases));
         INFO(error.what());
         CHECK(error.id() == "CG-012");
         CHECK_THAT(error.what(), ContainsSubstring(std::string(cell) + ": " + named));
@@ -234,9 +184,9 @@ TEST_CASE("m=1, nf=1 and mult=1 change nothing", "[limits]") {
     cellgen::Result plain = cellgen::generate(request("case_inv", "inv.spice"));
     for (const char* cell : {"case_m1", "case_unit_multipliers"}) {
         INFO(cell);
-        cellgen::Result result = cellgen::generate(request(cell));
+        cellgen::Result result = cellgen::generate(request(cell, kCases));
         CHECK(result.placement.sites == plain.placement.sites);
-        CHECK(circuit_of(request(cell)).devices.size() == 2);
+        CHECK(circuit_of(request(cell, kCases)).devices.size() == 2);
     }
 }
 
@@ -244,7 +194,7 @@ TEST_CASE("m=1, nf=1 and mult=1 change nothing", "[limits]") {
 
 TEST_CASE("column limit is taken from the technology file", "[limits][tech]") {
     Scratch scratch("limit");
-    cellgen::Request fifteen = request("case_fold16");
+    cellgen::Request fifteen = request("case_fold16", kCases);
     fifteen.tech = tech_with_limit(scratch, "fifteen.tech", "limit poly_columns 15").string();
     cellgen::GenError folded = failure(fifteen);
     INFO(folded.what());
@@ -252,7 +202,7 @@ TEST_CASE("column limit is taken from the technology file", "[limits][tech]") {
     CHECK_THAT(folded.what(), ContainsSubstring("15 poly columns") && ContainsSubstring(fifteen.tech + ":" + std::to_string(limit_line())));
 
     // two devices a row, so only the placer sees the four columns
-    cellgen::Request three = request("case_columns4");
+    cellgen::Request three = request("case_columns4", kCases);
     three.tech = tech_with_limit(scratch, "three.tech", "limit poly_columns 3").string();
     CHECK(circuit_of(three).devices.size() == 4);
     cellgen::GenError placed = failure(three);

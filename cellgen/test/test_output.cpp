@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "flow.hpp"
+#include "support.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::StartsWith;
@@ -22,51 +23,13 @@ namespace fs = std::filesystem;
 
 namespace {
 
-using Box = std::vector<long long>;
+using namespace cellgen_test;
 
-cellgen::Request request(const std::string& cell, const std::string& schematic,
-                         const std::string& layout = "free.layout") {
-    return {cell, CELLGEN_CASES "/" + schematic, CELLGEN_CASES "/" + layout, CELLGEN_TECH};
-}
+using Box = std::vector<long long>;
 
 cellgen::Request latch() {
     const std::string folder = CELLGEN_CASES "/../../../cells/ifk_ll__dlrtp_1/";
     return {"ifk_ll__dlrtp_1", folder + "ifk_ll__dlrtp_1.spice", folder + "ifk_ll__dlrtp_1.layout", CELLGEN_TECH};
-}
-
-long long units(double um) { return std::llround(um / 0.005); }
-
-std::string contents(const fs::path& path) {
-    std::ifstream in(path, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-// own directory per test process, because ctest may run tests in parallel
-class Scratch {
-public:
-    explicit Scratch(const std::string& name)
-        : path_(fs::temp_directory_path() / ("cellgen_test_" + name + "_" + std::to_string(::getpid()))) {
-        fs::remove_all(path_);
-        fs::create_directories(path_);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path_, ignored);
-    }
-    fs::path operator/(const std::string& name) const { return path_ / name; }
-
-private:
-    fs::path path_;
-};
-
-int run_cellgen(const cellgen::Request& request, const fs::path& out, const fs::path& errors) {
-    std::string command = std::string("'") + CELLGEN_BINARY + "' --cell '" + request.cell + "' --schematic '" +
-                          request.schematic + "' --layout '" + request.layout + "' --out '" + out.string() +
-                          "' >/dev/null 2>'" + errors.string() + "'";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
 Box property(const std::string& mag, const std::string& key) {

@@ -16,22 +16,14 @@
 #include "flow.hpp"
 #include "placer.hpp"
 #include "tech.hpp"
+#include "support.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
 
 namespace {
 
-cellgen::Request request(const std::string& cell, const std::string& schematic,
-                         const std::string& layout = "free.layout") {
-    return {cell, CELLGEN_CASES "/" + schematic, CELLGEN_CASES "/" + layout, CELLGEN_TECH};
-}
-
-int least_sites(const cellgen::Request& request) {
-    cellgen::Tech tech = cellgen::Tech::load(request.tech);
-    cellgen::Circuit circuit = cellgen::read_circuit(request.schematic, request.cell, tech);
-    return cellgen::EulerPlacer().place(circuit, cellgen::LayoutSpec{}, tech).sites;
-}
+using namespace cellgen_test;
 
 // sites, then each column's gate and the devices with the nets on their left and right
 std::string summary(const cellgen::Result& result, const cellgen::Circuit& circuit) {
