@@ -33,11 +33,11 @@ module ifk_ll__dlrtp_1 (
     assign Q = state;
 
     specify
-        (posedge GATE => (Q +: D)) = (0.2996, 0.5410);
-        (D => Q) = (0.3125, 0.5615);
-        (RESET_B => Q) = (0.3215, 0.3522);
-        $setuphold(negedge GATE, posedge D, 0.1920, -0.1520);
-        $setuphold(negedge GATE, negedge D, 0.4480, -0.3520);
+        (posedge GATE => (Q +: D)) = (0.3003, 0.5417);
+        (D => Q) = (0.3132, 0.5630);
+        (RESET_B => Q) = (0.3220, 0.3526);
+        $setuphold(negedge GATE, posedge D, 0.2000, -0.1520);
+        $setuphold(negedge GATE, negedge D, 0.4640, -0.3520);
         $recrem(posedge RESET_B, negedge GATE, 0.2080, -0.1680);
         $width(posedge GATE, 0.4360);
         $width(negedge RESET_B, 0.2520);
@@ -77,9 +77,9 @@ module ifk_ll__dlrtn_1 (
     assign Q = state;
 
     specify
-        (negedge GATE_N => (Q +: D)) = (0.4014, 0.4743);
-        (D => Q) = (0.2925, 0.5420);
-        (RESET_B => Q) = (0.3005, 0.3371);
+        (negedge GATE_N => (Q +: D)) = (0.4003, 0.4739);
+        (D => Q) = (0.2921, 0.5409);
+        (RESET_B => Q) = (0.3001, 0.3366);
         $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1280);
         $setuphold(posedge GATE_N, negedge D, 0.4480, -0.3520);
         $recrem(posedge RESET_B, posedge GATE_N, 0.1760, -0.1400);

@@ -107,8 +107,10 @@ void Maze::build_grid() {
     Coord pitch = tech_.grid("column_pitch");
     columns_ = int(layout_.width / pitch) - 1;
     rows_ = int((tech_.grid("row_last") - tech_.grid("row_first")) / tech_.grid("row_pitch")) + 1;
-    Coord wire = std::max(tech_.rule("li_width"), tech_.rule("met1_width"));
-    wire = std::max(wire, tech_.rule("mcon_size"));
+    // met1 is drawn at its least width, as the kit's straps are, so that the
+    // block router's M1M2_PR pad fits between two straps on neighbouring tracks
+    Coord li1_wire = std::max(tech_.rule("li_width"), tech_.rule("mcon_size"));
+    Coord met1_wire = tech_.rule("met1_width");
     Coord cut = tech_.rule("mcon_size");
     // wide along the row and narrow across it, so a via fits on the rows next to the rails
     Coord pad_x = cut + 2 * tech_.rule("met1_mcon_enclosure_adjacent");
@@ -123,6 +125,7 @@ void Maze::build_grid() {
             for (int row = 0; row < rows_; ++row) {
                 Element node;
                 node.kind = Kind::Node;
+                Coord wire = layer == 0 ? li1_wire : met1_wire;
                 node.shapes.push_back({layer == 0 ? Layer::Locali : Layer::Metal1, centred(x_of(column), y_of(row), wire, wire), ""});
                 node.base = tech_.cost("node_step");
                 vertex_element_[size_t(vertex(layer, column, row))] = int(elements_.size());
@@ -144,6 +147,7 @@ void Maze::build_grid() {
     for (int layer = 0; layer < 2; ++layer) {
         Layer paint = layer == 0 ? Layer::Locali : Layer::Metal1;
         double unit = layer == 0 ? unit_li : unit_met1;
+        Coord wire = layer == 0 ? li1_wire : met1_wire;
         for (int column = 0; column < columns_; ++column)
             for (int row = 0; row < rows_; ++row) {
                 Rect here = centred(x_of(column), y_of(row), wire, wire);
@@ -168,7 +172,7 @@ void Maze::build_grid() {
             if (!on_track(row)) continue;
             Element via;
             via.kind = Kind::Via;
-            via.shapes.push_back({Layer::Locali, centred(x_of(column), y_of(row), wire, wire), ""});
+            via.shapes.push_back({Layer::Locali, centred(x_of(column), y_of(row), li1_wire, li1_wire), ""});
             via.shapes.push_back({Layer::Viali, centred(x_of(column), y_of(row), cut, cut), ""});
             via.shapes.push_back({Layer::Metal1, centred(x_of(column), y_of(row), pad_x, pad_y), ""});
             via.base = tech_.cost("mcon");

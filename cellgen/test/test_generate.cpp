@@ -136,11 +136,12 @@ TEST_CASE("17 columns, one more than the placer orders, fail with CG-033", "[pla
 // routing one site too narrow
 
 TEST_CASE("crowded gates one site too narrow fail naming the net", "[route]") {
-    check_one_site_short("case_crowded_pins", "crowded.spice", "crowded_13sites.layout", 13, 14);
+    check_one_site_short("case_crowded_nodes", "crowded.spice", "crowded_13sites.layout", 13, 14);
 }
 
 TEST_CASE("crowded gates with fewer pins route at their least width", "[route]") {
     CHECK(cellgen::generate(request("case_crowded", "crowded.spice")).placement.sites == 13);
+    CHECK(cellgen::generate(request("case_crowded_pins", "crowded.spice")).placement.sites == 13);
 }
 
 // aoi22 and xor2 needed a wider cell until gaps were closed by a window

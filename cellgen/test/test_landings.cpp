@@ -100,14 +100,14 @@ struct Side {
 };
 
 // The landing at (0.51, 1.19) is on a met1 track with no other track
-// within a cut width, so its pin has exactly that one landing. Its pad spans
-// x 0.365 to 0.655 and y 1.075 to 1.305, its cut x 0.425 to 0.595 and y
-// 1.105 to 1.275.
+// within a cut width, so its pin has exactly that one landing. Its pad, the
+// M1M2_PR met1 of 0.32 by 0.26 um, spans x 0.35 to 0.67 and y 1.06 to 1.32,
+// its cut x 0.425 to 0.595 and y 1.105 to 1.275.
 const Side pad_sides[] = {
-    {"left", [](double gap) { return box(0.365 - gap - 0.14, 1.12, 0.365 - gap, 1.26); }},
-    {"right", [](double gap) { return box(0.655 + gap, 1.12, 0.655 + gap + 0.14, 1.26); }},
-    {"below", [](double gap) { return box(0.44, 1.075 - gap - 0.14, 0.58, 1.075 - gap); }},
-    {"above", [](double gap) { return box(0.44, 1.305 + gap, 0.58, 1.305 + gap + 0.14); }},
+    {"left", [](double gap) { return box(0.35 - gap - 0.14, 1.12, 0.35 - gap, 1.26); }},
+    {"right", [](double gap) { return box(0.67 + gap, 1.12, 0.67 + gap + 0.14, 1.26); }},
+    {"below", [](double gap) { return box(0.44, 1.06 - gap - 0.14, 0.58, 1.06 - gap); }},
+    {"above", [](double gap) { return box(0.44, 1.32 + gap, 0.58, 1.32 + gap + 0.14); }},
 };
 
 const Side cut_sides[] = {
@@ -197,7 +197,7 @@ TEST_CASE("met1 0.10 um off the pad's corner on both axes blocks it on the squar
     cellgen::Circuit circuit = circuit_with({"A"});
     cellgen::CellLayout layout = empty_cell();
     add_pin_cut(layout, "A", 0.51, 1.19);
-    layout.shapes.push_back({Layer::Metal1, box(0.755, 1.405, 0.895, 1.545), "B"});
+    layout.shapes.push_back({Layer::Metal1, box(0.77, 1.42, 0.91, 1.56), "B"});
 
     cellgen::PinLandings pin = landings_of(layout, circuit, "A");
     CHECK(pin.free.empty());
@@ -276,7 +276,7 @@ TEST_CASE("the pin's own met1 and mcon over the landing do not block it", "[land
     cellgen::Circuit circuit = circuit_with({"A"});
     cellgen::CellLayout layout = empty_cell();
     add_pin_cut(layout, "A", 0.51, 1.19);
-    layout.shapes.push_back({Layer::Metal1, box(0.365, 1.075, 1.5, 1.305), "A"});
+    layout.shapes.push_back({Layer::Metal1, box(0.35, 1.06, 1.5, 1.32), "A"});
     layout.shapes.push_back({Layer::Viali, square(0.51, 1.19, 0.17), "A"});
     layout.shapes.push_back({Layer::Viali, square(0.7, 1.19, 0.17), "A"});
 
@@ -447,6 +447,33 @@ TEST_CASE("every signal pin of every cell under cells/ keeps two free landings",
             INFO(cellgen::describe_landings(pin, tech()));
             CHECK(pin.free.size() >= 2);
         }
+    }
+}
+
+// The block router's M1M2_PR pad fits between two of the cell's straps on
+// neighbouring tracks only where the straps are 0.14 um wide. Notch fills
+// where a strap meets a pad are narrower still.
+TEST_CASE("met1 of every cell under cells/ is at most 0.14 um wide outside its mcon pads", "[met1][cells]") {
+    std::vector<fs::path> folders;
+    for (const auto& entry : fs::directory_iterator(cells_folder))
+        if (entry.is_directory()) folders.push_back(entry.path());
+    std::sort(folders.begin(), folders.end());
+    REQUIRE_FALSE(folders.empty());
+
+    for (const auto& folder : folders) {
+        cellgen::Request request = cell_request(folder);
+        INFO(request.cell);
+        cellgen::Result result = cellgen::generate(request);
+        size_t straps = 0;
+        for (const auto& shape : result.layout.shapes) {
+            if (shape.layer != Layer::Metal1 || shape.net == "VPWR" || shape.net == "VGND") continue;
+            double width = (shape.rect.x1 - shape.rect.x0) * 0.005, height = (shape.rect.y1 - shape.rect.y0) * 0.005;
+            INFO(shape.net << " " << width << " by " << height << " um at (" << shape.rect.x0 * 0.005 << ", " << shape.rect.y0 * 0.005 << ")");
+            bool pad = std::abs(width - 0.29) < 1e-9 && std::abs(height - 0.23) < 1e-9;
+            CHECK((pad || std::min(width, height) < 0.14 + 1e-9));
+            straps += !pad && std::abs(std::min(width, height) - 0.14) < 1e-9;
+        }
+        CHECK(straps > 0);
     }
 }
 

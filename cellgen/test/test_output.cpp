@@ -125,7 +125,7 @@ TEST_CASE("failed run leaves neither a .mag nor a partial file", "[cli]") {
         fs::path out;
     };
     const Case cases[] = {
-        {"routing", request("case_crowded_pins", "crowded.spice", "crowded_13sites.layout"), scratch / "crowded.mag"},
+        {"routing", request("case_crowded_nodes", "crowded.spice", "crowded_13sites.layout"), scratch / "crowded.mag"},
         {"schematic", request("case_inv", "absent.spice"), scratch / "inv.mag"},
         {"unwritable", request("case_inv", "inv.spice"), scratch / "absent" / "inv.mag"},
     };
