@@ -21,6 +21,13 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ifk_ll__%.lib)
 VERILOG := build/verilog/ifk_ll.v
 
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := ifk_ll_regbank
+BLOCK_RUN := build/block
+BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/$(BLOCK)/base
+BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
+BLOCK_REPORT := $(BLOCK_RUN)/route_report.txt
+
 # cells/CELL/CELL.spice needs the stem twice in one prerequisite
 .SECONDEXPANSION:
 
@@ -28,9 +35,9 @@ VERILOG := build/verilog/ifk_ll.v
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib test-views test-models signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib block block-picture test-views test-models signoff check lef-update lib-update clean FORCE
 
-all: tools cells lib
+all: tools cells lib block
 
 # tools
 $(CMAKE_BUILD)/Makefile:
@@ -89,6 +96,31 @@ lib-update: lib
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
+# routed block, from the views just built, in a run folder of its own
+block: $(BLOCK_REPORT)
+
+$(BLOCK_GDS): $(LEFS) $(GDSS) build/lib/ifk_ll__tt_025C_1v80.lib $(wildcard block/*.v block/*.sdc) block/config.mk
+	rm -rf $(BLOCK_RUN)
+	mkdir -p $(BLOCK_RUN)
+	$(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+		IFK_LL_BLOCK=$(abspath block) IFK_LL_BUILD=$(abspath build) NUM_CORES=$(NPROC) >$(BLOCK_RUN)/flow.out 2>&1 \
+		|| { tail -n 40 $(BLOCK_RUN)/flow.out; echo "block: the flow failed, see $(BLOCK_RUN)/flow.out"; exit 1; }
+	@test -s $@ || { echo "block: the flow wrote no $@"; exit 1; }
+
+$(BLOCK_REPORT): $(BLOCK_GDS) block/cell_boxes.tcl block/route_report.py
+	BLOCK_ODB=$(BLOCK_RESULTS)/6_final.odb BLOCK_CELLS=$(BLOCK_RUN)/cells.txt \
+		openroad -exit -no_init -no_splash block/cell_boxes.tcl >$(BLOCK_RUN)/cell_boxes.out 2>&1 \
+		|| { cat $(BLOCK_RUN)/cell_boxes.out; exit 1; }
+	python3 block/route_report.py --log $(BLOCK_RUN)/logs/sky130hd/$(BLOCK)/base/5_2_route.log \
+		--reports $(BLOCK_RUN)/reports/sky130hd/$(BLOCK)/base --cells $(BLOCK_RUN)/cells.txt >$@.partial
+	@mv $@.partial $@
+	@cat $@
+
+# picture of the routed block, drawn from its final GDS
+block-picture: $(BLOCK_GDS)
+	$${PYTHON_EXE:-python3} block/render.py $(BLOCK_GDS) $(BLOCK_RUN)/$(BLOCK).png \
+		--layers $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp
+
 # tests
 test-views:
 	bash tests/views_empty.sh
@@ -107,6 +139,7 @@ check:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,cells,$(MAKE) --no-print-directory cells)
 	@$(call stage,characterisation,$(MAKE) --no-print-directory lib)
+	@$(call stage,block,$(MAKE) --no-print-directory block)
 	@$(call stage,test-models,$(MAKE) --no-print-directory test-models)
 	@$(call stage,test-views,$(MAKE) --no-print-directory test-views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff); result=$$?; \

@@ -1,0 +1,72 @@
+// Write: we and waddr are taken at a rising edge of clk by the word's clock
+// gate, and wdata is written while clk is high in the following cycle, so it
+// must hold past that cycle's falling edge. Read: rdata follows raddr.
+module ifk_ll_regbank (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       we,
+    input  wire [1:0] waddr,
+    input  wire [7:0] wdata,
+    input  wire [1:0] raddr,
+    output wire [7:0] rdata
+);
+
+    wire [3:0] enable;
+    wire [3:0] gclk;
+    wire [7:0] word [0:3];
+
+    // write decode
+    assign enable[0] = we & (waddr == 2'd0);
+    assign enable[1] = we & (waddr == 2'd1);
+    assign enable[2] = we & (waddr == 2'd2);
+    assign enable[3] = we & (waddr == 2'd3);
+
+    // word clocks, one kit clock gate each
+    genvar w, b;
+    generate
+        for (w = 0; w < 4; w = w + 1) begin : gate
+            sky130_fd_sc_hd__dlclkp_1 icg (
+                .CLK(clk),
+                .GATE(enable[w]),
+                .GCLK(gclk[w])
+            );
+        end
+    endgenerate
+
+    // words 0 and 1, latches transparent while their gated clock is high
+    generate
+        for (w = 0; w < 2; w = w + 1) begin : high_word
+            for (b = 0; b < 8; b = b + 1) begin : column
+                ifk_ll__dlrtp_1 latch (
+                    .D(wdata[b]),
+                    .GATE(gclk[w]),
+                    .RESET_B(rst_n),
+                    .Q(word[w][b])
+                );
+            end
+        end
+    endgenerate
+
+    // words 2 and 3, latches transparent while their inverted gated clock is low
+    wire [3:2] gclk_n;
+    generate
+        for (w = 2; w < 4; w = w + 1) begin : low_word
+            sky130_fd_sc_hd__clkinv_1 invert (
+                .A(gclk[w]),
+                .Y(gclk_n[w])
+            );
+            for (b = 0; b < 8; b = b + 1) begin : column
+                ifk_ll__dlrtn_1 latch (
+                    .D(wdata[b]),
+                    .GATE_N(gclk_n[w]),
+                    .RESET_B(rst_n),
+                    .Q(word[w][b])
+                );
+            end
+        end
+    endgenerate
+
+    // read mux
+    assign rdata = word[raddr];
+
+endmodule
