@@ -27,6 +27,7 @@ BLOCK_RUN := build/block
 BLOCK_RESULTS := $(BLOCK_RUN)/results/sky130hd/$(BLOCK)/base
 BLOCK_GDS := $(BLOCK_RESULTS)/6_final.gds
 BLOCK_REPORT := $(BLOCK_RUN)/route_report.txt
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # cells/CELL/CELL.spice needs the stem twice in one prerequisite
 .SECONDEXPANSION:
@@ -35,7 +36,7 @@ BLOCK_REPORT := $(BLOCK_RUN)/route_report.txt
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib block block-picture test-views test-models signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
 
 all: tools cells lib block
 
@@ -122,6 +123,14 @@ block-picture: $(BLOCK_GDS)
 		--layers $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp
 
 # tests
+# the block's bench on its RTL and on its routed netlist, with the cells' functional models
+test-block: $(BLOCK_GDS) $(VERILOG)
+	@mkdir -p $(BLOCK_RUN)/bench
+	$(foreach netlist,block/$(BLOCK).v $(BLOCK_RESULTS)/6_final.v, \
+		iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s $(BLOCK)_tb -o $(BLOCK_RUN)/bench/$(notdir $(netlist)).vvp \
+			block/$(BLOCK)_tb.v $(netlist) $(VERILOG) $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+		&& echo "bench on $(netlist):" && vvp -n $(BLOCK_RUN)/bench/$(notdir $(netlist)).vvp &&) true
+
 test-views:
 	bash tests/views_empty.sh
 
@@ -140,6 +149,7 @@ check:
 	@$(call stage,cells,$(MAKE) --no-print-directory cells)
 	@$(call stage,characterisation,$(MAKE) --no-print-directory lib)
 	@$(call stage,block,$(MAKE) --no-print-directory block)
+	@$(call stage,test-block,$(MAKE) --no-print-directory test-block)
 	@$(call stage,test-models,$(MAKE) --no-print-directory test-models)
 	@$(call stage,test-views,$(MAKE) --no-print-directory test-views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff); result=$$?; \

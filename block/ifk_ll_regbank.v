@@ -1,6 +1,6 @@
-// Write: we and waddr are taken at a rising edge of clk by the word's clock
-// gate, and wdata is written while clk is high in the following cycle, so it
-// must hold past that cycle's falling edge. Read: rdata follows raddr.
+// A word's clock gate takes we and waddr at the rising edge of clk that opens
+// the word, so wdata is written while clk is high after that edge and must be
+// steady at the falling edge that closes it. rdata follows raddr.
 module ifk_ll_regbank (
     input  wire       clk,
     input  wire       rst_n,

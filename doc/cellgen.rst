@@ -41,11 +41,11 @@ The gate contact is not placed here. The builder lists every placement that the 
 Routing
 -------
 
-The router works on li1 and met1 grids of 0.23 um by 0.17 um with mcon between them, held in a Boost adjacency list. met1 runs along the block router's met1 tracks (y = 0.17 + 0.34 j um) and lands only on them, so a run of the cell's met1 takes one track from the block. A met1 step costs three times as much as an li1 step along the tracks and thirty times across them. Each element knows which others it would come too close to, on the square metric, so two nets may not hold conflicting elements. Gate-contact options take part like wires: a contact is a sink of its net, reached through one of its options, and options of two contacts whose poly or poly licons would come too close without touching exclude each other whatever their net. Nets are routed one at a time by A* from the tree built so far to the nearest unjoined terminal, in a fixed order (most terminals first, then by name). Crowding is resolved by rip-up and reroute with negotiated present and history costs, for a fixed number of passes.
+The router works on li1 and met1 grids of 0.23 um by 0.17 um with mcon between them, held in a Boost adjacency list. met1 runs along the block router's met1 tracks (y = 0.17 + 0.34 j um) and lands only on them, so a run of the cell's met1 takes one track from the block. It is drawn at the least width of 0.14 um (m1.1), as the kit's straps are, because two straps of 0.17 um on the tracks above and below a pin leave 0.51 um, where the block router's M1M2_PR pad with its spacing needs 0.54 um. A met1 step costs three times as much as an li1 step along the tracks and thirty times across them. Each element knows which others it would come too close to, on the square metric, so two nets may not hold conflicting elements. Gate-contact options take part like wires: a contact is a sink of its net, reached through one of its options, and options of two contacts whose poly or poly licons would come too close without touching exclude each other whatever their net. Nets are routed one at a time by A* from the tree built so far to the nearest unjoined terminal, in a fixed order (most terminals first, then by name). Crowding is resolved by rip-up and reroute with negotiated present and history costs, for a fixed number of passes.
 
-Each signal port has a sink vertex joined to every li1 stub that covers two neighbouring landings of the block router, upright or lying. A landing is a crossing of the met1 tracks with the li1 tracks (x = 0.23 + 0.46 k um) or the met1 tracks (x = 0.17 + 0.34 k um). Each stub carries the block router's via at both landings (an mcon and the 0.29 by 0.23 um met1 pad of L1M1_PR) as a clearance that other nets' met1 and mcon may not come near, so both landings stay free. Reaching the sink occupies the stub, so pins take part in the negotiation. The stub is labelled as the port. A ``pin NET left`` or ``right`` line in the layout file adds a cost that grows away from that side. It is only a cost, so a pin can still land away from its side.
+Each signal port has a sink vertex joined to every li1 stub that covers two neighbouring landings of the block router, upright or lying. A landing is a crossing of the met1 tracks with the li1 tracks (x = 0.23 + 0.46 k um) or the met1 tracks (x = 0.17 + 0.34 k um). Each stub carries the block router's stacked vias at both landings (an mcon, and the 0.32 by 0.26 um met1 pad of M1M2_PR, which covers the 0.29 by 0.23 um pad of L1M1_PR) as a clearance that other nets' met1 and mcon may not come near, so both landings stay free. Reaching the sink occupies the stub, so pins take part in the negotiation. The stub is labelled as the port. A ``pin NET left`` or ``right`` line in the layout file adds a cost that grows away from that side. It is only a cost, so a pin can still land away from its side.
 
-After routing, every signal pin is checked for two free landings: the cut inside the pin's own li1, the pad inside the cell and 0.14 um from other nets' met1, the rails included, and the cut 0.19 um from other nets' mcon. The command line reports the cell's internal met1 (the area of the union of met1 between the rails) and the least count of free landings.
+After routing, every signal pin is checked for two free landings: the cut inside the pin's own li1, the M1M2_PR pad inside the cell and 0.14 um from other nets' met1, the rails included, and the cut 0.19 um from other nets' mcon. The command line reports the cell's internal met1 (the area of the union of met1 between the rails) and the least count of free landings.
 
 Paint of one net that comes closer to itself than the spacing rule is filled by a square-window closing on a 5 nm raster, because the decks judge spacing whatever the net. A fill that would crowd another net is kept out of that net's reach and the cell is routed again, a fixed number of times. Without a width in the layout file, a cell that will not route is tried again one site wider, with the extra pitches spread into its gaps from the middle outwards.
 
@@ -101,9 +101,9 @@ Least widths and generator times, from cellgen built at c3a821e (before gate con
      - 14 sites, 0.53 s
      - 14 sites, 0.57 s
 
-The tests sweep the inverter, NAND2 and NOR2 over nfets of 0.42 to 0.65 um and pfets of 0.42 to 1.00 um, and all generate at their least width. NAND3, NAND4, NOR3, NOR4 and AOI22 at the row limits do too. AOI21 with pfets of 0.70 um or wider routes only one site wider than it is placed (6 sites for 5), a listed miss.
+The tests sweep the inverter, NAND2 and NOR2 over nfets of 0.42 to 0.65 um and pfets of 0.42 to 1.00 um, and all generate at their least width. NAND3, NAND4, NOR3 and NOR4 at the row limits do too. Two cells at the row limits route only one site wider than they are placed, both listed misses: AOI21 with pfets of 0.70 um or wider (6 sites for 5), and AOI22 (7 sites for 6, where the kit's a22oi_1 has 6). AOI22 routed at 6 sites while a landing needed room for the L1M1_PR pad only, and needs the seventh since it keeps room for the larger M1M2_PR pad on every pin.
 
-Internal met1 (the union of met1 between the rails) and the fewest free landings over the pins of the landed cells, as the command line reports them at e5762f6 and as the landing check reads the cells of c3a821e. The kit's sky130_fd_sc_hd__dlrtp_1 has 0.59 um2 of metal1 between its rails, or 0.70 um2 with the met1 under its four internal mcon, which its Magic view stores as viali.
+Internal met1 (the union of met1 between the rails) and the fewest free landings over the pins of the landed cells, as the command line reports them at e5762f6 and 13bf6f7 and as the landing check reads the cells of c3a821e. A landing was judged with the L1M1_PR pad at c3a821e and e5762f6 and with the M1M2_PR pad at 13bf6f7, where met1 is drawn 0.14 um wide. The kit's sky130_fd_sc_hd__dlrtp_1 has 0.59 um2 of metal1 between its rails, or 0.70 um2 with the met1 under its four internal mcon, which its Magic view stores as viali.
 
 .. list-table::
    :header-rows: 1
@@ -111,20 +111,26 @@ Internal met1 (the union of met1 between the rails) and the fewest free landings
    * - Cell
      - met1 at c3a821e
      - met1 at e5762f6
+     - met1 at 13bf6f7
      - free landings at c3a821e
      - free landings at e5762f6
+     - free landings at 13bf6f7
    * - ifk_ll__dlrtp_1
      - 2.965 um2
      - 2.900 um2
+     - 2.621 um2
      - 1 (D, RESET_B)
+     - 2
      - 2
    * - ifk_ll__dlrtn_1
      - 2.256 um2
      - 1.789 um2
+     - 1.591 um2
      - 0 (GATE_N, RESET_B)
      - 2
+     - 2
 
-The met1 that remains runs on the block's tracks. The latches still need it for the nets that cross the cell (M, GATE, GN, F and NR in dlrtp_1), because the 0.6 to 1.4 um between the contact straps holds about four li1 tracks and the gate contacts and pins share them.
+The met1 that remains runs on the block's tracks. The latches still need it for the nets that cross the cell (M, GATE, GN, F and NR in dlrtp_1), because the 0.6 to 1.4 um between the contact straps holds about four li1 tracks and the gate contacts and pins share them. With it drawn 0.14 um wide, both latches route to zero violations in the block (doc/block.rst).
 
 The row-limit inverter and NAND2 were generated into a scratch signoff configuration of their own (not part of CI) and judged by ``signoff run ... --only drawn`` at e5762f6: drc, lvs, pex, lef, original and abutment pass for both. routed ends in an error there, because that configuration names no routed block. The same run on NAND3, NAND4, NOR2 to NOR4, AOI21 and AOI22 at the row limits and NAND2 and AOI22 at 0.42 um passes the same checks.
 

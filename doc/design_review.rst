@@ -124,3 +124,48 @@ After the first cell, the plan changed its leakage physics, added a convergence 
      - The nfet's drain-to-bulk current is about 10 fA at W = 0.42 um, at 25 and 100 degC, not below 5 fA, so stacking nfets removes at most a fifth of their 25 degC leakage.
      - The architecture's figure is corrected, and the leakage sweep reports it for each model bin.
      - The leakage sweep (``plan:leakage-sweep``).
+
+Review of the study, comparison and sizing changes
+--------------------------------------------------
+
+After both latches landed, the plan added a comparison of timing and energy by one method, a definition of internal power, long gates in the generator, sizing targets with release bounds and new stage budgets. A review of those changes worked five cases (T1 to T5) with ngspice on the kit's models and on ``signoff extract`` netlists of kit cells. A block of 32 latches routed for the same review found B1. T1 to T5 concern parts that are not built yet and are listed in signoff/pending until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - The kit's dlrtp_1 simulated on its extracted netlist lies 2.8 to 9.4% below the kit's tables at tt_025C_1v80 and 7.2 to 14.1% above them at ss_100C_1v60, so a 10% rule against the kit's Liberty would call a correct characteriser faulty, and a bare 10% band misses a swapped edge where rise and fall differ by 14%.
+     - A second signoff configuration of kind models judges cellchar's Liberty of the kit cells, arcs against ngspice and reference against the kit's tables with a stated bias.
+     - The kit configuration's signoff run in CI. Later part (``plan:review-T1``).
+   * - T2
+     - high
+     - Input-pin energy where no output moves depends on the state (dlclkp_1 GATE 34.6 fJ transparent, 0.026 fJ opaque), and clamping each edge at zero turns a -3.04 and +3.02 fJ pair into 116 times their sum.
+     - Each input pin's state is named and written as its ``when``, edges are not clamped, leakage comes from the state's operating point after 200 ns of settling, and each edge is checked within 10% or 0.005 fJ.
+     - The energy check of every characterisation run. Later part (``plan:review-T2``).
+   * - T3
+     - high
+     - pfet_01v8_hvt at W = 0.42 um and ss_100C_1v60 passes 8.2 uA off at L = 0.40 um and stops ngspice with a BSIM4 parameter error from 0.45 to 0.60 um.
+     - The technology file lists the (W, L) ranges allowed for each device from an operating-point sweep at every corner, and cellgen refuses other sizes by name.
+     - A cellgen case that refuses a 0.42/0.50 pfet, and the sweep. Later part (``plan:review-T3``).
+   * - T4
+     - high
+     - Ten cells at 79 s a cell, with energy decks and six kit cells on full tables, took the stage budgets to 62.6 of 60 minutes.
+     - Kit cells on a reduced grid, a cell's energy transients at a corner in one deck, and budgets recut from the measured time a cell.
+     - The stage times of every CI run. Later part (``plan:review-T4``).
+   * - T5
+     - medium
+     - nfet_01v8 at W = 0.42 um leaks 0.44 pA at L = 0.18 um and 4.6 to 11.8 pA from 0.25 to 1.0 um at tt_100C_1v80, so one long nfet keeper exceeds dlrtp_1's whole leakage target.
+     - Long channels only on pfets within T3's ranges, and a weak nfet keeper is two 0.18 um devices in series.
+     - The sweep and the sizing figures. Later part (``plan:review-T5``).
+   * - B1
+     - high
+     - RESET_B of dlrtp_1 sits between the cell's own 0.17 um met1 straps on the tracks at y = 0.85 and 1.53 um, which leave 0.51 um where the block router's M1M2_PR pad and its spacing need 0.54 um. In a routed block the kit's dlrtp_1 reaches zero violations, and this cell stalls with every violation at RESET_B or D.
+     - A landing is free only where the M1M2_PR pad (0.32 by 0.26 um) fits with 0.14 um to the cell's other met1, and the cell's own met1 is drawn 0.14 um wide.
+     - The cellgen cases "pad 0.14 um from another net's met1 is free and 0.135 um is blocked, on each side" (on the M1M2_PR pad), "every signal pin of every cell under cells/ keeps two free landings" and "met1 of every cell under cells/ is at most 0.14 um wide outside its mcon pads", and the routed block of every CI run (doc/block.rst). With the cells of 2495458 the block still had 41 violations after its seventh iteration (iteration 6), where that run was stopped. With those of 13bf6f7 it routes to zero.

@@ -420,15 +420,18 @@ TEST_CASE("internal met1 of the latches agrees with a raster of their .mag text"
 
 // every cell of the library
 
-TEST_CASE("every signal pin of every cell under cells/ keeps two free landings", "[landing][cells]") {
+static std::vector<fs::path> cell_folders() {
     REQUIRE(fs::is_directory(cells_folder));
     std::vector<fs::path> folders;
     for (const auto& entry : fs::directory_iterator(cells_folder))
         if (entry.is_directory()) folders.push_back(entry.path());
     std::sort(folders.begin(), folders.end());
     REQUIRE_FALSE(folders.empty());
+    return folders;
+}
 
-    for (const auto& folder : folders) {
+TEST_CASE("every signal pin of every cell under cells/ keeps two free landings", "[landing][cells]") {
+    for (const auto& folder : cell_folders()) {
         cellgen::Request request = cell_request(folder);
         INFO(request.cell);
         if (!fs::is_regular_file(request.schematic) || !fs::is_regular_file(request.layout)) {
@@ -454,13 +457,7 @@ TEST_CASE("every signal pin of every cell under cells/ keeps two free landings",
 // neighbouring tracks only where the straps are 0.14 um wide. Notch fills
 // where a strap meets a pad are narrower still.
 TEST_CASE("met1 of every cell under cells/ is at most 0.14 um wide outside its mcon pads", "[met1][cells]") {
-    std::vector<fs::path> folders;
-    for (const auto& entry : fs::directory_iterator(cells_folder))
-        if (entry.is_directory()) folders.push_back(entry.path());
-    std::sort(folders.begin(), folders.end());
-    REQUIRE_FALSE(folders.empty());
-
-    for (const auto& folder : folders) {
+    for (const auto& folder : cell_folders()) {
         cellgen::Request request = cell_request(folder);
         INFO(request.cell);
         cellgen::Result result = cellgen::generate(request);

@@ -1,0 +1,93 @@
+`timescale 1ns/1ps
+
+// writes every word through its clock gate, reads each back, and checks the
+// clear; prints "N passed, N failed" and exits non-zero on a mismatch
+module ifk_ll_regbank_tb;
+
+    reg        clk = 1'b0;
+    reg        rst_n = 1'b1;
+    reg        we = 1'b0;
+    reg  [1:0] waddr = 2'd0;
+    reg  [7:0] wdata = 8'd0;
+    reg  [1:0] raddr = 2'd0;
+    wire [7:0] rdata;
+
+    integer passed = 0;
+    integer failed = 0;
+    integer word;
+
+    ifk_ll_regbank dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .we(we),
+        .waddr(waddr),
+        .wdata(wdata),
+        .raddr(raddr),
+        .rdata(rdata)
+    );
+
+    always #5 clk = ~clk;
+
+    function [7:0] pattern(input integer index);
+        pattern = 8'h5a ^ (8'h11 * (index + 1));
+    endfunction
+
+    task check_word(input [1:0] address, input [7:0] value, input [8*12-1:0] what);
+        begin
+            raddr = address;
+            #1;
+            if (rdata === value) begin
+                passed = passed + 1;
+            end else begin
+                failed = failed + 1;
+                $display("FAIL %0s word %0d: rdata %b, expected %b", what, address, rdata, value);
+            end
+        end
+    endtask
+
+    // we and waddr before the opening edge, wdata after it
+    task write(input [1:0] address, input [7:0] value);
+        begin
+            @(negedge clk);
+            we = 1'b1;
+            waddr = address;
+            @(posedge clk);
+            #1;
+            we = 1'b0;
+            wdata = value;
+            @(negedge clk);
+            #1;
+            wdata = ~value;
+        end
+    endtask
+
+    // the clear is asserted after time 0, so that the cell models see its edge
+    initial begin
+        #1 rst_n = 1'b0;
+        #11;
+        for (word = 0; word < 4; word = word + 1) check_word(word, 8'h00, "cleared");
+        rst_n = 1'b1;
+
+        for (word = 0; word < 4; word = word + 1) write(word, pattern(word));
+        @(negedge clk);
+        for (word = 0; word < 4; word = word + 1) check_word(word, pattern(word), "written");
+
+        // a cycle with we low leaves every word as it was
+        wdata = 8'hff;
+        repeat (2) @(negedge clk);
+        for (word = 0; word < 4; word = word + 1) check_word(word, pattern(word), "held");
+
+        write(2, 8'hc3);
+        @(negedge clk);
+        for (word = 0; word < 4; word = word + 1) check_word(word, word == 2 ? 8'hc3 : pattern(word), "rewritten");
+
+        rst_n = 1'b0;
+        #3;
+        for (word = 0; word < 4; word = word + 1) check_word(word, 8'h00, "cleared");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1);
+        $finish;
+    end
+
+endmodule

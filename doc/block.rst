@@ -1,0 +1,171 @@
+ifk_ll_regbank
+==============
+
+ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1, so each cell is placed 16 times. Every word is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock. The RTL is block/ifk_ll_regbank.v, written by hand, and it takes each later cell of the library as it lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - clock of the four word gates
+   * - rst_n
+     - input
+     - clears every word while low, without a clock
+   * - we
+     - input
+     - write enable
+   * - waddr[1:0]
+     - input
+     - word written
+   * - wdata[7:0]
+     - input
+     - data written
+   * - raddr[1:0]
+     - input
+     - word read
+   * - rdata[7:0]
+     - output
+     - the word at raddr
+
+A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. block/constraint.sdc sets a 5 ns clock with input and output delays of 20% of the period, at the platform's typical corner.
+
+Flow
+----
+
+``make block`` runs OpenROAD-flow-scripts from ``$FLOW_HOME`` in its own run folder, build/block, with block/config.mk. The library's LEF and GDS come from build/lef and build/gds and its typical Liberty from build/lib, as ``make`` has just written them (``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS`` and ``ADDITIONAL_LIBS``). Taps, fill, the power grid, placement density, routing layers and pin access are the platform's defaults. ``CORE_UTILIZATION`` is 40%, as in the flow's own gcd example. One setting differs from the flow's defaults: ``DETAILED_ROUTE_ARGS`` repeats the flow's own detailed-route arguments (``-droute_end_iter 64 -verbose 1``) with a report after every iteration instead of every fifth, so that each iteration's violations can be placed against the library's cells. It does not change how the router routes.
+
+The flow stops after the final GDS, because its own ``make lvs`` fails as installed. signoff's routed check then runs DRC and LVS on build/block/results/sky130hd/ifk_ll_regbank/base/6_final.gds with its 6_final.odb, and checks that the block uses every row cell as now drawn.
+
+After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll instance from the final database, and block/route_report.py reads the detailed router's log and its report of each iteration into build/block/route_report.txt. A marker touches a library cell when its sources name the instance or its box meets the cell's box, edges included. The router writes no report after iteration 0, so that iteration's count has no such split. The report fails when the log and a report disagree on a count, when a report or the log cannot be read, and when violations remain after the last iteration.
+
+``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low, rewrites one word and clears again, 20 checks in all.
+
+Results
+-------
+
+The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``). A run of ``make block`` on all 8 cores of this machine, after the comment change of the next commit, gave the same cell counts and the same violations by iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cells
+     - Instances
+   * - library latches
+     - ifk_ll__dlrtp_1, ifk_ll__dlrtn_1
+     - 16, 16
+   * - word clock gates
+     - sky130_fd_sc_hd__dlclkp_1
+     - 4
+   * - clock inverters of words 2 and 3, cloned by clock-tree synthesis
+     - sky130_fd_sc_hd__clkinv_1
+     - 16
+   * - clock tree
+     - sky130_fd_sc_hd__clkbuf_4
+     - 15
+   * - read multiplexer
+     - sky130_fd_sc_hd__mux4_2
+     - 8
+   * - write decode
+     - sky130_fd_sc_hd__and3_1, and3b_1, nor3b_1
+     - 4
+   * - port buffers
+     - sky130_fd_sc_hd__clkdlybuf4s50_1
+     - 22
+   * - rst_n buffer
+     - sky130_fd_sc_hd__buf_4
+     - 1
+   * - taps
+     - sky130_fd_sc_hd__tapvpwrvgnd_1
+     - 27
+   * - fill
+     - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
+     - 162
+   * - all
+     -
+     - 325
+
+The die is 48.525 um square and the core 2001.9 um2. The placed cells other than fill cover 1276 um2, 64% of the core, as the flow's final report gives it. signoff counts 287 instances in the routed block (``routed_instances``), matches 1236 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.91 ns against the 5 ns clock, with no negative slack, and the detailed router found no antenna violation. signoff's routed check does not judge timing, antennas or density.
+
+The detailed router's violations by iteration, and those that touch a library cell, are below for the cells as drawn at 13bf6f7 and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. A block of kit cells of this size reaches zero within about four iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Iteration
+     - 13bf6f7, violations
+     - 13bf6f7, touching a library cell
+     - 2495458, violations
+   * - 0
+     - 18
+     - no report
+     - 125
+   * - 1
+     - 19
+     - 14
+     - 89
+   * - 2
+     - 12
+     - 12
+     - 84
+   * - 3
+     - 0
+     - 0
+     - 84
+   * - 4
+     -
+     -
+     - 43
+   * - 5
+     -
+     -
+     - 41
+   * - 6
+     -
+     -
+     - 41
+
+The met1 that each cell keeps between its rails is an obstruction to the block's router. cellgen prints it for every cell it writes (``make cells``), and the kit's figure is the metal1 of its LEF between the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Internal met1 (um2)
+   * - ifk_ll__dlrtp_1
+     - 2.621
+   * - ifk_ll__dlrtn_1
+     - 1.591
+   * - sky130_fd_sc_hd__dlrtp_1
+     - 0.59
+
+Stage time
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - ``make block``
+   * - clean-clone CI run of 67713f3
+     - 2
+     - 111 s
+   * - ``make block`` on this machine after the comment change
+     - 8
+     - 104 s
+
+The flow's own steps took 70 s of the 111 s, detailed routing 28 s of them. The block is too small for the flow to use more cores, so the stage takes about as long on 8 cores as on 2. Its budget is 8 minutes on 2 cores.
+
+Picture
+-------
+
+``make block-picture`` draws build/block/ifk_ll_regbank.png from the final GDS with KLayout's Python module and the platform's layer properties::
+
+    make block-picture PYTHON_EXE=/opt/eda/bin/python3
+
+The picture is not committed.

@@ -25,6 +25,8 @@ Every layout is generated from the cell's schematic by the project's own generat
 
 Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`), its Verilog function (`cells/CELL/CELL.v`) and its timing description (`cells/CELL/CELL.char`) under cells/. The LEF abstracts in lef/, the Liberty files in lib/ (lib/ifk_ll__tt_025C_1v80.lib and lib/ifk_ll__ss_100C_1v60.lib) and the library's Verilog with specify values (verilog/ifk_ll.v) are committed and must equal the ones that the build writes, Liberty figures within 1% or 0.5 ps. After a change to a cell, run `make lef-update lib-update` and commit lef/, lib/ and verilog/.
 
+The cells are placed and routed in a small block, ifk_ll_regbank (block/), a latch register bank of four 8-bit words behind the kit's clock gates, with kit cells for decode and the read multiplexer. OpenROAD-flow-scripts builds it on the sky130hd platform with the library's LEF, GDS and typical Liberty added, and signoff's routed check runs DRC and LVS on its final GDS. Its figures and the routing violations by iteration are in doc/block.rst.
+
 The cells' figures, with their size, timing and leakage against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, the generator is described in doc/cellgen.rst and the characteriser in doc/cellchar.rst.
 
 ## Building
@@ -32,20 +34,23 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
     make
     make check
 
-`make` builds the C++ tools with CMake, writes each cell's .mag, GDS and LEF under build/, extracts each cell with `signoff extract` and characterises it into build/lib and build/verilog. `make check` also runs the unit tests, the views test, the checks of the committed timing views and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
+`make` builds the C++ tools with CMake, writes each cell's .mag, GDS and LEF under build/, extracts each cell with `signoff extract`, characterises it into build/lib and build/verilog, and places and routes the block in build/block. `make check` also runs the unit tests, the block's bench, the views test, the checks of the committed timing views and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
 
 | target | result |
 |---|---|
 | `all` | the tools, the cells and the timing views |
 | `tools` | build/cmake, with build/cmake/cellgen/cellgen and build/cmake/cellchar/cellchar |
-| `unit` | the unit tests, through ctest |
+| `unit` | the unit tests through ctest, the Catch2 cases and the route report's unittest cases |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
 | `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
 | `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
+| `block` | ifk_ll_regbank through OpenROAD-flow-scripts in build/block, from the views just built, and build/block/route_report.txt with the detailed-routing violations by iteration |
+| `block-picture` | build/block/ifk_ll_regbank.png, drawn from the block's final GDS with KLayout's Python module |
+| `test-block` | the block's bench in Icarus Verilog, on its RTL and on its routed netlist |
 | `test-views` | magic/views.tcl must reject an empty and a missing .mag |
 | `test-models` | the committed specify values against the typical Liberty, and every leakage state against an operating point in a deck of its own |
 | `signoff` | `signoff run signoff/ifk_ll.toml` |
-| `check` | all of the above, in that order |
+| `check` | all of the above but the picture, in that order |
 | `lef-update` | copies build/lef/*.lef to lef/ |
 | `lib-update` | copies build/lib/*.lib to lib/ and build/verilog/ifk_ll.v to verilog/ |
 | `clean` | removes build/ |
@@ -63,10 +68,13 @@ CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
 | Netgen | LVS |
 | KLayout | DRC |
 | ngspice | simulation, and the characterisation by cellchar |
+| OpenROAD-flow-scripts, OpenROAD and Yosys | the routed block, under `$FLOW_HOME` (default /opt/orfs/flow) |
+| Python 3 | the block's route report, and with KLayout's module its picture |
+| Icarus Verilog | the block's bench |
 | sky130A PDK | under `$PDK_ROOT` (default /opt/pdk) |
 | `signoff` | the sign-off |
 
-Magic, Netgen, KLayout, ngspice, the PDK and `signoff` come with the machine image. The other tools are Debian packages.
+Magic, Netgen, KLayout, ngspice, OpenROAD, Yosys, Icarus Verilog, OpenROAD-flow-scripts, the PDK and `signoff` come with the machine image. The other tools are Debian packages.
 
 ## Sign-off
 
