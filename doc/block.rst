@@ -40,7 +40,7 @@ Flow
 
 The flow stops after the final GDS, because its own ``make lvs`` fails as installed. signoff's routed check then runs DRC and LVS on build/block/results/sky130hd/ifk_ll_regbank/base/6_final.gds with its 6_final.odb, and checks that the block uses every row cell as now drawn.
 
-After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll instance from the final database, and block/route_report.py reads the detailed router's log and its report of each iteration into build/block/route_report.txt. A marker touches a library cell when its sources name the instance or its box meets the cell's box, edges included. The router writes no report after iteration 0, so that iteration's count has no such split. The report fails when the log and a report disagree on a count, when a report or the log cannot be read, and when violations remain after the last iteration.
+After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll instance from the final database, and block/route_report.py reads the detailed router's log and its report of each iteration into build/block/route_report.txt. A marker touches a library cell when its sources name the instance or its box meets the cell's box, edges included. The router writes no report after iteration 0, so that iteration's count has no such split. The report fails when the log and a report disagree on a count, when a report or the log cannot be read, and when violations remain after the last iteration. Both scripts have unit tests under ctest (tests/test_route_report.py, on cases of their own and on the logs of one flow run kept in tests/fixtures/block, and tests/block_boxes.sh).
 
 ``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low, rewrites one word and clears again, 20 checks in all.
 
@@ -91,7 +91,7 @@ The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci
 
 The die is 48.525 um square and the core 2001.9 um2. The placed cells other than fill cover 1276 um2, 64% of the core, as the flow's final report gives it. signoff counts 287 instances in the routed block (``routed_instances``), matches 1236 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.91 ns against the 5 ns clock, with no negative slack, and the detailed router found no antenna violation. signoff's routed check does not judge timing, antennas or density.
 
-The detailed router's violations by iteration, and those that touch a library cell, are below for the cells as drawn at 13bf6f7 and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. A block of kit cells of this size reaches zero within about four iterations.
+The detailed router's violations by iteration, and those that touch a library cell, are below for the cells as drawn at 13bf6f7 and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the same RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
 
 .. list-table::
    :header-rows: 1
@@ -100,34 +100,44 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 13bf6f7, violations
      - 13bf6f7, touching a library cell
      - 2495458, violations
+     - kit latches, violations
    * - 0
      - 18
      - no report
      - 125
+     - 5
    * - 1
      - 19
      - 14
      - 89
+     - 2
    * - 2
      - 12
      - 12
      - 84
+     - 0
    * - 3
      - 0
      - 0
      - 84
+     -
    * - 4
      -
      -
      - 43
+     -
    * - 5
      -
      -
      - 41
+     -
    * - 6
      -
      -
      - 41
+     -
+
+The library's latches still cost the router more than the kit's. Most of the violations of the middle iterations touch a library cell, and ifk_ll__dlrtp_1 keeps over four times the met1 of the kit's dlrtp_1 (below).
 
 The met1 that each cell keeps between its rails is an obstruction to the block's router. cellgen prints it for every cell it writes (``make cells``), and the kit's figure is the metal1 of its LEF between the rails.
 
