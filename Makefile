@@ -100,7 +100,7 @@ lib-update: lib
 # routed block, from the views just built, in a run folder of its own
 block: $(BLOCK_REPORT)
 
-$(BLOCK_GDS): $(LEFS) $(GDSS) build/lib/ifk_ll__tt_025C_1v80.lib $(wildcard block/*.v block/*.sdc) block/config.mk
+$(BLOCK_GDS): $(LEFS) $(GDSS) build/lib/ifk_ll__tt_025C_1v80.lib block/$(BLOCK).v block/constraint.sdc block/config.mk
 	rm -rf $(BLOCK_RUN)
 	mkdir -p $(BLOCK_RUN)
 	$(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \

@@ -48,6 +48,8 @@ def read_iterations(log):
                 raise ReportError(f"{log}:{number}: a violation count outside an iteration")
             counts.append((started, int(found.group(1))))
             started = None
+        elif "DRT-0195" in line or "DRT-0199" in line:
+            raise ReportError(f"{log}:{number}: cannot read '{line}'")
     if started is not None:
         raise ReportError(f"{log}: iteration {started} gave no violation count")
     if not counts:

@@ -1,7 +1,7 @@
 ifk_ll_regbank
 ==============
 
-ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1, so each cell is placed 16 times. Every word is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock. The RTL is block/ifk_ll_regbank.v, written by hand, and it takes each later cell of the library as it lands.
+ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1, so each cell is placed 16 times. Every word is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands.
 
 .. list-table::
    :header-rows: 1

@@ -118,6 +118,10 @@ class Failures(Case):
         self.edit("route.txt", "[INFO DRT-0199]   Number of violations = 0.\n", "")
         self.fails("iteration 2 gave no violation count")
 
+    def test_count_line_in_another_form_fails(self):
+        self.edit("route.txt", "Number of violations = 2.", "Number of violations: 2")
+        self.fails("route.txt:7: cannot read")
+
     def test_log_without_iterations_fails(self):
         (self.folder / "route.txt").write_text("[INFO DRT-0194] Start detail routing.\n")
         self.fails("no detailed-routing iteration")
