@@ -47,7 +47,7 @@ After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll insta
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``). A run of ``make block`` on all 8 cores of this machine, after the comment change of the next commit, gave the same cell counts and the same violations by iteration.
+The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``). The same run of e31f56a gave the same cell counts, flips and violations by iteration, and so did a run of ``make block`` on all 8 cores of this machine after the comment change of f9072e8 (cell counts and violations).
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci
      -
      - 325
 
-The die is 48.525 um square and the core 2001.9 um2. The placed cells other than fill cover 1276 um2, 64% of the core, as the flow's final report gives it. signoff counts 287 instances in the routed block (``routed_instances``), matches 1236 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.91 ns against the 5 ns clock, with no negative slack, and the detailed router found no antenna violation. signoff's routed check does not judge timing, antennas or density.
+Both latches are placed in both row flips (ifk_ll__dlrtp_1 7 times N and 9 times FS, ifk_ll__dlrtn_1 9 times N and 7 times FS). The die is 48.525 um square and the core 2001.9 um2. The placed cells other than fill cover 1276 um2, 64% of the core, as the flow's final report gives it. signoff counts 287 instances in the routed block (``routed_instances``), matches 1236 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.91 ns against the 5 ns clock, with no negative slack, and the detailed router found no antenna violation. signoff's routed check does not judge timing, antennas or density.
 
 The detailed router's violations by iteration, and those that touch a library cell, are below for the cells as drawn at 13bf6f7 and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the same RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
 
@@ -165,11 +165,14 @@ Stage time
    * - clean-clone CI run of 67713f3
      - 2
      - 111 s
+   * - clean-clone CI run of e31f56a
+     - 2
+     - 136 s
    * - ``make block`` on this machine after the comment change
      - 8
      - 104 s
 
-The flow's own steps took 70 s of the 111 s, detailed routing 28 s of them. The block is too small for the flow to use more cores, so the stage takes about as long on 8 cores as on 2. Its budget is 8 minutes on 2 cores.
+The flow's own steps took 70 s of the 111 s, detailed routing 28 s of them, and 90 s of the 136 s, detailed routing 38 s. The rest is the flow's own make and the scripts that follow it. The block is too small for the flow to use more cores, so the stage takes about as long on 8 cores as on 2. Its budget is 8 minutes on 2 cores.
 
 Picture
 -------
