@@ -1,6 +1,7 @@
 # ifk_ll_regbank on the sky130hd platform, run from its own folder under
-# build/ by the project's Makefile, which sets IFK_LL_BUILD to the build tree
-# that holds the cells' LEF, GDS and typical Liberty
+# build/ by the project's Makefile, which sets IFK_LL_BLOCK to this folder and
+# IFK_LL_BUILD to the build tree that holds the cells' LEF, GDS and typical
+# Liberty
 export DESIGN_NAME = ifk_ll_regbank
 export DESIGN_NICKNAME = ifk_ll_regbank
 export PLATFORM = sky130hd

@@ -6,18 +6,10 @@ platform=${FLOW_HOME:-/opt/orfs/flow}/platforms/sky130hd
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-passed=0
-failed=0
+source tests/tally.sh
 
-report() {
-    if [ "$2" = pass ]; then
-        passed=$((passed + 1))
-        echo "PASS $1"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $1: $3"
-        cat "$scratch/$1.out"
-    fi
+report_log() {
+    cat "$scratch/$1.out"
 }
 
 # database NAME: the case's DEF placed over the kit's and the latch's LEF
@@ -63,5 +55,4 @@ else
     report missing fail "accepted a missing database"
 fi
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish

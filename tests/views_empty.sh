@@ -6,25 +6,17 @@ rcfile=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/magic/sky130A.magicrc
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-passed=0
-failed=0
+source tests/tally.sh
+
+report_log() {
+    sed -n '/Loading "magic\/views.tcl"/,$p' "$scratch/$1.log"
+}
 
 # run_views CELL MAG: views.tcl on one .mag, outputs in the scratch folder
 run_views() {
     CELL=$1 VIEWS_MAG=$2 VIEWS_GDS=$scratch/$1.gds VIEWS_LEF=$scratch/$1.lef \
         magic -dnull -noconsole -rcfile "$rcfile" magic/views.tcl \
         </dev/null >"$scratch/$1.log" 2>&1
-}
-
-report() {
-    if [ "$2" = pass ]; then
-        passed=$((passed + 1))
-        echo "PASS $1"
-    else
-        failed=$((failed + 1))
-        echo "FAIL $1: $3"
-        sed -n '/Loading "magic\/views.tcl"/,$p' "$scratch/$1.log"
-    fi
 }
 
 # expect_failure CELL MAG WORDS: a non-zero exit, no view left behind, and the reason printed
@@ -52,5 +44,4 @@ expect_failure empty "$cases/empty.mag" "no paint"
 expect_failure missing "$cases/missing.mag" "is missing"
 expect_failure header "$cases/header.mag" "no paint"
 
-echo "views: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+finish views
