@@ -3,7 +3,7 @@ NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := ifk_ll__dlrtp_1 ifk_ll__dlrtn_1
+CELLS := ifk_ll__dlrtp_1 ifk_ll__dlrtn_1 ifk_ll__dlclkn_1
 
 CMAKE_BUILD := build/cmake
 CELLGEN := $(CMAKE_BUILD)/cellgen/cellgen
@@ -21,6 +21,13 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ifk_ll__%.lib)
 VERILOG := build/verilog/ifk_ll.v
 
+# kit cells characterised by the same method, for the comparison tables of doc/cells.rst
+KIT_CELLS := sky130_fd_sc_hd__dlclkp_1
+KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+COMPARE := build/compare
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_LIBS := $(CORNERS:%=$(COMPARE)/kit__%.lib)
+
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := ifk_ll_regbank
 BLOCK_RUN := build/block
@@ -36,7 +43,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib compare block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
 
 all: tools cells lib block
 
@@ -91,6 +98,16 @@ $(LIBS) &: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char) $(CE
 
 $(VERILOG): build/lib/ifk_ll__tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CELLCHAR)
 	$(CELLCHAR) verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out $@ $(CELLS)
+
+# the kit's cells are extracted from its own .mag where it lies, and never copied
+$(KIT_EXTRACTED): $(SIGNOFF_CONFIG)
+	signoff extract $(SIGNOFF_CONFIG) $(basename $(notdir $@))
+
+compare: $(KIT_LIBS)
+
+$(KIT_LIBS) &: $(KIT_EXTRACTED) $(foreach cell,$(KIT_CELLS),benches/kit/$(cell)/$(cell).char) $(CELLCHAR) $(LIMITS)
+	$(CELLCHAR) liberty --limits $(LIMITS) --out $(COMPARE) --cells benches/kit --lef $(KIT_LEF) --library kit \
+		--work $(COMPARE)/char -j $(NPROC) $(KIT_CELLS)
 
 lib-update: lib
 	mkdir -p lib verilog

@@ -20,3 +20,8 @@ export CORE_UTILIZATION = 40
 # iteration instead of every fifth, so that the violations of each iteration
 # can be placed against the library's cells.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 1
+
+# Hold repair once chose sky130_fd_sc_hd__clkdlybuf4s15_1, and Magic's full
+# DRC in signoff's routed check reports licon.8a at two of its poly contacts
+# (0.07 um of poly beside the licon), so the block does without it.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1

@@ -1,6 +1,9 @@
 // A word's clock gate takes we and waddr at the rising edge of clk that opens
 // the word, so wdata is written while clk is high after that edge and must be
 // steady at the falling edge that closes it. rdata follows raddr.
+// The shadow word's gate takes shadow_we at the falling edge of clk, so wdata
+// is written while clk is low after that edge and must be steady at the rising
+// edge that closes the word. shadow_q is the shadow word.
 module ifk_ll_regbank (
     input  wire       clk,
     input  wire       rst_n,
@@ -8,7 +11,9 @@ module ifk_ll_regbank (
     input  wire [1:0] waddr,
     input  wire [7:0] wdata,
     input  wire [1:0] raddr,
-    output wire [7:0] rdata
+    input  wire       shadow_we,
+    output wire [7:0] rdata,
+    output wire [7:0] shadow_q
 );
 
     wire [3:0] enable;
@@ -63,6 +68,26 @@ module ifk_ll_regbank (
                     .Q(word[w][b])
                 );
             end
+        end
+    endgenerate
+
+    // shadow word, latches transparent while the gated clock is low
+    wire shadow_gclk;
+
+    ifk_ll__dlclkn_1 shadow_gate (
+        .CLK(clk),
+        .GATE(shadow_we),
+        .GCLK(shadow_gclk)
+    );
+
+    generate
+        for (b = 0; b < 8; b = b + 1) begin : shadow_word
+            ifk_ll__dlrtn_1 latch (
+                .D(wdata[b]),
+                .GATE_N(shadow_gclk),
+                .RESET_B(rst_n),
+                .Q(shadow_q[b])
+            );
         end
     endgenerate
 

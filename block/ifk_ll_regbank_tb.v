@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
-// writes every word through its clock gate, reads each back, and checks the
-// clear; prints "N passed, N failed" and exits non-zero on a mismatch
+// writes every word through its clock gate, the shadow word included, reads
+// each back, and checks the clear; prints "N passed, N failed" and exits
+// non-zero on a mismatch
 module ifk_ll_regbank_tb;
 
     reg        clk = 1'b0;
@@ -10,7 +11,9 @@ module ifk_ll_regbank_tb;
     reg  [1:0] waddr = 2'd0;
     reg  [7:0] wdata = 8'd0;
     reg  [1:0] raddr = 2'd0;
+    reg        shadow_we = 1'b0;
     wire [7:0] rdata;
+    wire [7:0] shadow_q;
 
     integer passed = 0;
     integer failed = 0;
@@ -23,7 +26,9 @@ module ifk_ll_regbank_tb;
         .waddr(waddr),
         .wdata(wdata),
         .raddr(raddr),
-        .rdata(rdata)
+        .shadow_we(shadow_we),
+        .rdata(rdata),
+        .shadow_q(shadow_q)
     );
 
     always #5 clk = ~clk;
@@ -45,6 +50,18 @@ module ifk_ll_regbank_tb;
         end
     endtask
 
+    task check_shadow(input [7:0] value, input [8*12-1:0] what);
+        begin
+            #1;
+            if (shadow_q === value) begin
+                passed = passed + 1;
+            end else begin
+                failed = failed + 1;
+                $display("FAIL %0s shadow word: shadow_q %b, expected %b", what, shadow_q, value);
+            end
+        end
+    endtask
+
     // we and waddr before the opening edge, wdata after it
     task write(input [1:0] address, input [7:0] value);
         begin
@@ -61,11 +78,28 @@ module ifk_ll_regbank_tb;
         end
     endtask
 
+    // shadow_we across the falling edge, wdata held to the closing rising edge
+    task write_shadow(input [7:0] value);
+        begin
+            @(posedge clk);
+            #1;
+            shadow_we = 1'b1;
+            wdata = value;
+            @(negedge clk);
+            #1;
+            shadow_we = 1'b0;
+            @(posedge clk);
+            #1;
+            wdata = ~value;
+        end
+    endtask
+
     // the clear is asserted after time 0, so that the cell models see its edge
     initial begin
         #1 rst_n = 1'b0;
         #11;
         for (word = 0; word < 4; word = word + 1) check_word(word, 8'h00, "cleared");
+        check_shadow(8'h00, "cleared");
         rst_n = 1'b1;
 
         for (word = 0; word < 4; word = word + 1) write(word, pattern(word));
@@ -81,9 +115,22 @@ module ifk_ll_regbank_tb;
         @(negedge clk);
         for (word = 0; word < 4; word = word + 1) check_word(word, word == 2 ? 8'hc3 : pattern(word), "rewritten");
 
+        write_shadow(8'ha5);
+        check_shadow(8'ha5, "written");
+
+        // shadow_we low across a falling edge leaves the shadow word as it was
+        wdata = 8'h0f;
+        @(negedge clk);
+        #1;
+        wdata = 8'hf0;
+        @(posedge clk);
+        #1;
+        check_shadow(8'ha5, "held");
+
         rst_n = 1'b0;
         #3;
         for (word = 0; word < 4; word = word + 1) check_word(word, 8'h00, "cleared");
+        check_shadow(8'h00, "cleared");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1);

@@ -1,7 +1,7 @@
 ifk_ll_regbank
 ==============
 
-ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1, so each cell is placed 16 times. Every word is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands.
+ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow word, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1. Each of the four words is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. The shadow word is eight more ifk_ll__dlrtn_1 behind the library's negative-edge clock gate, ifk_ll__dlclkn_1. Its gated clock idles high and drives GATE_N directly, without an inverter. ifk_ll__dlrtp_1 is therefore placed 16 times, ifk_ll__dlrtn_1 24 times and ifk_ll__dlclkn_1 once. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock, the shadow word's included. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands. The figures under Results predate the shadow word. Those of the block with it will come from the next run of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -11,7 +11,7 @@ ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed o
      - Function
    * - clk
      - input
-     - clock of the four word gates
+     - clock of the four word gates and the shadow gate
    * - rst_n
      - input
      - clears every word while low, without a clock
@@ -27,11 +27,17 @@ ifk_ll_regbank is a latch register bank of four 8-bit words, placed and routed o
    * - raddr[1:0]
      - input
      - word read
+   * - shadow_we
+     - input
+     - write enable of the shadow word
    * - rdata[7:0]
      - output
      - the word at raddr
+   * - shadow_q[7:0]
+     - output
+     - the shadow word
 
-A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. block/constraint.sdc sets a 5 ns clock with input and output delays of 20% of the period, at the platform's typical corner.
+A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. The shadow word's clock gate takes shadow_we at the falling edge of clk instead. wdata is then written to the shadow word while clk stays low and must be steady at the next rising edge, which closes it. shadow_q shows the shadow word at all times, including while it is open. block/constraint.sdc sets a 5 ns clock with input and output delays of 20% of the period on every port, at the platform's typical corner. Because these delays are taken from the rising edge, shadow_we has half a period less its input delay (1.5 ns) to reach the shadow gate.
 
 Flow
 ----
@@ -42,7 +48,7 @@ The flow stops after the final GDS, because its own ``make lvs`` fails as instal
 
 After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll instance from the final database, and block/route_report.py reads the detailed router's log and its report of each iteration into build/block/route_report.txt. A marker touches a library cell when its sources name the instance or its box meets the cell's box, edges included. The router writes no report after iteration 0, so that iteration's count has no such split. The report fails when the log and a report disagree on a count, when a report or the log cannot be read, and when violations remain after the last iteration. Both scripts have unit tests under ctest (tests/test_route_report.py, on cases of their own and on the logs of one flow run kept in tests/fixtures/block, and tests/block_boxes.sh).
 
-``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low, rewrites one word and clears again, 20 checks in all.
+``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low and rewrites one word. It then writes the shadow word with shadow_we high across a falling edge and wdata held to the next rising edge, and checks that the shadow word holds across a falling edge with shadow_we low while wdata changes. Both clears also check the shadow word, 24 checks in all.
 
 Results
 -------

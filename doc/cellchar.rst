@@ -33,6 +33,9 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
    * - function
      - PIN EXPRESSION
      - an output and its Liberty function
+   * - clock_gate
+     - TYPE clock PIN enable PIN output PIN state NAME node NODE
+     - an integrated clock gate of type ``latch_posedge`` or ``latch_negedge``, its clock, enable and output pins, the name of its statetable node and the netlist node that holds the enable
    * - clock
      - PIN...
      - pins marked ``clock : true``
@@ -40,10 +43,10 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
      - OUT EDGE PIN EDGE TYPE SENSE : STEPS
      - a delay, slew and energy table; the last step is the measured edge. Lines of one arc are side states, and the table keeps the slowest at each point.
    * - constraint
-     - TYPE PIN EDGE REFERENCE EDGE OUT rise|fall|keep : STEPS
+     - TYPE PIN EDGE REFERENCE EDGE OUT rise|fall|keep|pulse : STEPS
      - setup, hold, recovery or removal of PIN against REFERENCE, with what OUT must do. Lines of one key keep the greatest value.
    * - pulse
-     - PIN EDGE OUT rise|fall : STEPS
+     - PIN EDGE OUT rise|fall|pulse : STEPS
      - minimum pulse width, the pulse starting with EDGE
    * - capacitance
      - PIN : STEPS
@@ -55,7 +58,17 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
      - WHEN : STEPS
      - the one sleep state that is also written by edges and held for 1 ms, whose steps must end at that state's input levels. ``cellchar liberty`` refuses a cell without one.
 
-Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name.
+Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name. A clock gate's leakage line must give its enable node the level 0, because a clock gate sleeps only with its enable cleared, and cellchar refuses the description otherwise (CC-031).
+
+An output that must ``pulse`` makes one pulse in the sense of the clock's: GCLK of a ``latch_negedge`` gate pulses low while CLK is low. In a constraint trial the reference pin then returns after a pulse whose flat top is 2 ns, and in a pulse search the pulse is the searched one.
+
+A clock gate's Liberty cell carries ``clock_gating_integrated_cell`` with the type, ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin`` on its pins, an internal pin for the enable and a statetable in the kit's form. The output's function becomes its ``state_function``. For ``latch_negedge`` the table holds the enable while CLK is low::
+
+    statetable ("CLK GATE", "IQ") {
+        table : "H L : - : L, H H : - : H, L - : - : N";
+    }
+
+The kit cells that the comparison tables of doc/cells.rst set beside the library's have their own descriptions in benches/kit/CELL/CELL.char, in the kit's pin names and with the states of the ifk_ll cell they stand beside. ``make compare`` characterises them on the netlists that ``signoff extract`` writes from the kit's own .mag files, into build/compare/kit__CORNER.lib, with the cell areas read from the kit's LEF (``--lef`` takes a library LEF as well as a folder of cell LEFs).
 
 Delay states are reached by edges rather than by an operating point. The nodes between two off devices then carry the charge that a running cell leaves on them. Started from an operating point, ifk_ll__dlrtp_1's D to Q rise at ss_100C_1v60 (28 ps input transition, 4.37 fF) takes 510 ps, against 501 ps after a D falling edge 2.2 ns earlier.
 
@@ -75,7 +88,7 @@ Methods
    * - constraints
      - bisection on a 3 x 3 grid of reference and constrained transitions, visited in a snake so that each search starts from the point before. The first bracket is 64 ps around that seed (0 for the first point). Each end that does not pass or fail as it must is moved out by a doubling step, at most 8 times. Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, within 16 steps, and the passing end is reported. A search that does not bracket or converge fails the run.
    * - pass criterion
-     - an expected output edge crosses 50% within 1.10 times the nominal delay of a relaxed trial (2 ns plus both ramps from the boundary) and the output ends within 10% of its new rail. An output with no expected edge stays within 10% of one rail for the whole window.
+     - an expected output edge crosses 50% within 1.10 times the nominal delay of a relaxed trial (2 ns plus both ramps from the boundary) and the output ends within 10% of its new rail. An output with no expected edge stays within 10% of one rail for the whole window. An expected output pulse crosses 50% exactly twice, is at least 90% as wide between those crossings as the input pulse between its own, ends within 10% of its rest rail, and in a constraint trial starts within 1.10 times the nominal delay from the reference edge. In a pulse search whose output answers only the pulse's closing edge, the nominal delay is taken from that edge.
    * - pulse width
      - the same search on the width between the pulse's 50% points. A pulse narrower than its ramps is a triangle whose 50% points are still the width apart.
    * - pin capacitance
@@ -101,4 +114,4 @@ The sleep states of every cell at a corner are solved in one more job, in build/
 Checks
 ------
 
-``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own (build/char/CORNER/leakage/leakage.sp), one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. Both run on the committed views in ``make check`` (``make test-models``).
+``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own (build/char/CORNER/leakage/leakage.sp), one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. For a clock gate the enable node that its description names is set to 0 as well, and a state that settles with the enable at 1 fails (CC-110). Both run on the committed views in ``make check`` (``make test-models``).

@@ -41,7 +41,7 @@ The gate contact is not placed here. The builder lists every placement that the 
 Routing
 -------
 
-The router works on li1 and met1 grids of 0.23 um by 0.17 um with mcon between them, held in a Boost adjacency list. met1 runs along the block router's met1 tracks (y = 0.17 + 0.34 j um) and lands only on them, so a run of the cell's met1 takes one track from the block. It is drawn at the least width of 0.14 um (m1.1), as the kit's straps are, because two straps of 0.17 um on the tracks above and below a pin leave 0.51 um, where the block router's M1M2_PR pad with its spacing needs 0.54 um. A met1 step costs three times as much as an li1 step along the tracks and thirty times across them. Each element knows which others it would come too close to, on the square metric, so two nets may not hold conflicting elements. Gate-contact options take part like wires: a contact is a sink of its net, reached through one of its options, and options of two contacts whose poly or poly licons would come too close without touching exclude each other whatever their net. Nets are routed one at a time by A* from the tree built so far to the nearest unjoined terminal, in a fixed order (most terminals first, then by name). Crowding is resolved by rip-up and reroute with negotiated present and history costs, for a fixed number of passes.
+The router works on li1 and met1 grids of 0.23 um by 0.17 um with mcon between them, held in a Boost adjacency list. met1 runs along the block router's met1 tracks (y = 0.17 + 0.34 j um) and lands only on them, so a run of the cell's met1 takes one track from the block. It is drawn at the least width of 0.14 um (m1.1), as the kit's straps are, because two straps of 0.17 um on the tracks above and below a pin leave 0.51 um, where the block router's M1M2_PR pad with its spacing needs 0.54 um. A met1 step costs three times as much as an li1 step along the tracks and thirty times across them. Each element knows which others it would come too close to, on the square metric, so two nets may not hold conflicting elements. Gate-contact options take part like wires: a contact is a sink of its net, reached through one of its options, and options of two contacts whose poly or poly licons would come too close without touching exclude each other whatever their net. Two contacts also exclude each other when their npc (each licon grown by 0.10 um, licon.15) lie diagonally apart and closer than npc.2 (0.27 um) on the Euclidean metric. Magic bridges any npc gap under npc.2 when it writes the GDS. A gap along one axis becomes a plain rectangle, but a corner gap becomes a patch that widens into the corner, and in ifk_ll__dlclkn_1 such a patch came within 0.23 um of a third contact's npc, which KLayout's deck reported as npc.2 and Magic's own rules did not. Nets are routed one at a time by A* from the tree built so far to the nearest unjoined terminal, in a fixed order (most terminals first, then by name). Crowding is resolved by rip-up and reroute with negotiated present and history costs, for a fixed number of passes.
 
 Each signal port has a sink vertex joined to every li1 stub that covers two neighbouring landings of the block router, upright or lying. A landing is a crossing of the met1 tracks with the li1 tracks (x = 0.23 + 0.46 k um) or the met1 tracks (x = 0.17 + 0.34 k um). Each stub carries the block router's stacked vias at both landings (an mcon, and the 0.32 by 0.26 um met1 pad of M1M2_PR, which covers the 0.29 by 0.23 um pad of L1M1_PR) as a clearance that other nets' met1 and mcon may not come near, so both landings stay free. Reaching the sink occupies the stub, so pins take part in the negotiation. The stub is labelled as the port. A ``pin NET left`` or ``right`` line in the layout file adds a cost that grows away from that side. It is only a cost, so a pin can still land away from its side.
 

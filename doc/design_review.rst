@@ -3,7 +3,7 @@ Design review
 
 The design review of the architecture looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each of its findings is listed here under its own identifier (R1 to R9), with its fix and the test or run that covers it.
 
-Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells. The characteriser's parts are covered below by its ctest cases (cellchar_test) and by every characterisation run. The parts that wait for the leakage bench or the clock gates are listed as ``plan:review-R2`` to ``plan:review-R8`` in signoff/pending and move into this table as they are written.
+Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells. The characteriser's parts are covered below by its ctest cases (cellchar_test) and by every characterisation run. The parts that wait for the leakage bench or the clock gate with clear are listed as ``plan:review-R3`` to ``plan:review-R7`` in signoff/pending and move into this table as they are written.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Near the hold boundary of dlclkrp_1 (GATE falling just after CLK rises) EN sags and GCLK dips, yet the stored value is right and the edge is on time. Bisection then stops at the metastable point and the Liberty hold is optimistic. The latches' D hold has the same fault.
      - A transient passes only if an output with no expected edge stays within 10% of its rail for the whole window, and an expected GCLK pulse is at least 90% as wide as the CLK pulse.
-     - The cellchar case "an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip" and signoff arcs in every CI run. The GCLK pulse criterion and its 85% case come with the clock gates (``plan:review-R2``).
+     - The cellchar case "an output that dips 15% where no edge is expected fails its trial, so the hold lands on the dip", and signoff arcs in every CI run. For the clock gates, a constraint or pulse line that expects ``pulse`` passes only with one output pulse at least 90% as wide as the clock's, and the cellchar cases on ideal clock gates with the waveform of ifk_ll__dlclkn_1: a GCLK pulse 85% or 89% as wide fails every setup trial and 91% passes, the least CLK low pulse comes out at ten times a 90 ps GCLK delay, and a gated GCLK that dips 15% fails every trial where a 9% dip passes.
    * - R3
      - high
      - At ss_100C_1v60, RESET_B asserted 0.3 ns after CLK rises would clear EN asynchronously, cut GCLK to a runt pulse and half-write the latches of the cleared word. No Liberty check covers that assertion.
@@ -53,7 +53,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - medium
      - dlclkrp_1 with CLK stopped low and GATE = 1 holds EN = 1. Listed as a sleep state, it would put an enabled state into the figure of merit and into the Liberty ``when`` list.
      - The sleep states of an ICG are the opaque phase with GATE at 0 and 1 and the transparent phase with GATE at 0, and each is checked to hold EN = 0.
-     - The state check of the leakage bench. Later part (``plan:review-R8``).
+     - cellchar refuses a clock gate's leakage line that does not give its enable node the level 0 (case "a clock gate's sleep state that claims EN = 1 is refused before any simulation"). Every sleep-state solve checks the enable node at 0, and a line claiming EN = 0 in a state where ifk_ll__dlclkn_1 holds EN = 1 fails (case "a sleep state written as EN = 0 that the real cell holds at EN = 1 fails the state check"). ``make test-models`` solves every Liberty ``when`` state of a clock gate again with its enable node checked at 0. The leakage study repeats the check on its own netlists when it is written.
    * - R9
      - low
      - A generator note on the first line of a .mag makes Magic refuse the header and create an empty cell, from which GDS and LEF would be written without an error.

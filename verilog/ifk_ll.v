@@ -33,9 +33,9 @@ module ifk_ll__dlrtp_1 (
     assign Q = state;
 
     specify
-        (posedge GATE => (Q +: D)) = (0.3003, 0.5417);
-        (D => Q) = (0.3132, 0.5630);
-        (RESET_B => Q) = (0.3220, 0.3526);
+        (posedge GATE => (Q +: D)) = (0.3011, 0.5418);
+        (D => Q) = (0.3136, 0.5637);
+        (RESET_B => Q) = (0.3227, 0.3533);
         $setuphold(negedge GATE, posedge D, 0.2000, -0.1520);
         $setuphold(negedge GATE, negedge D, 0.4640, -0.3520);
         $recrem(posedge RESET_B, negedge GATE, 0.2080, -0.1680);
@@ -77,14 +77,51 @@ module ifk_ll__dlrtn_1 (
     assign Q = state;
 
     specify
-        (negedge GATE_N => (Q +: D)) = (0.4003, 0.4739);
-        (D => Q) = (0.2921, 0.5409);
-        (RESET_B => Q) = (0.3001, 0.3366);
+        (negedge GATE_N => (Q +: D)) = (0.3992, 0.4707);
+        (D => Q) = (0.2914, 0.5373);
+        (RESET_B => Q) = (0.2996, 0.3350);
         $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1280);
         $setuphold(posedge GATE_N, negedge D, 0.4480, -0.3520);
         $recrem(posedge RESET_B, posedge GATE_N, 0.1760, -0.1400);
         $width(negedge GATE_N, 0.3880);
         $width(negedge RESET_B, 0.2280);
+    endspecify
+
+endmodule
+
+module ifk_ll__dlclkn_1 (
+    GCLK,
+    CLK,
+    GATE,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+
+    output GCLK;
+    input  CLK;
+    input  GATE;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+
+    reg enable;
+
+    always @* begin
+        if (CLK)
+            enable = GATE;
+    end
+
+    assign GCLK = CLK | !enable;
+
+    specify
+        (CLK => GCLK) = (0.1495, 0.1844);
+        $setuphold(negedge CLK, posedge GATE, 0.1680, -0.1280);
+        $setuphold(negedge CLK, negedge GATE, 0.4800, -0.1760);
+        $width(posedge CLK, 0.4840);
+        $width(negedge CLK, 0.3720);
     endspecify
 
 endmodule

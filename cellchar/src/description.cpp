@@ -52,7 +52,9 @@ public:
             return Expect::fall;
         if (text == "keep")
             return Expect::keep;
-        fail("CC-004", "expected output behaviour must be rise, fall or keep, not '" + text + "'");
+        if (text == "pulse")
+            return Expect::pulse;
+        fail("CC-004", "expected output behaviour must be rise, fall, keep or pulse, not '" + text + "'");
     }
 
     void colon()
@@ -135,6 +137,8 @@ const char* expect_name(Expect expect)
         return "rise";
     case Expect::fall:
         return "fall";
+    case Expect::pulse:
+        return "pulse";
     default:
         return "keep";
     }
@@ -174,6 +178,34 @@ Description parse_description(const std::string& text, const std::string& cell, 
                 description.latch.push_back(line.word("latch word"));
             if (description.latch.size() < 4 || description.latch.size() % 2 != 0)
                 line.fail("CC-008", "latch needs two names and key value pairs");
+            if (!description.clock_gate.empty())
+                line.fail("CC-008", "a clock gate's enable latch is its statetable, not a latch line");
+        } else if (keyword == "clock_gate") {
+            ClockGate gate;
+            gate.line = number;
+            gate.type = line.word("clock-gating type");
+            if (gate.type != "latch_posedge" && gate.type != "latch_negedge")
+                line.fail("CC-009", "clock-gating type must be latch_posedge or latch_negedge, not '" + gate.type + "'");
+            std::map<std::string, std::string*> keys = {{"clock", &gate.clock},   {"enable", &gate.enable},
+                                                         {"output", &gate.output}, {"state", &gate.state},
+                                                         {"node", &gate.node}};
+            while (!line.done()) {
+                std::string key = line.word("clock-gate key");
+                auto found = keys.find(key);
+                if (found == keys.end())
+                    line.fail("CC-008", "unknown clock-gate key '" + key + "'");
+                if (!found->second->empty())
+                    line.fail("CC-008", "clock-gate key '" + key + "' given twice");
+                *found->second = line.word("clock-gate value");
+            }
+            for (const auto& [key, value] : keys)
+                if (value->empty())
+                    line.fail("CC-008", "clock_gate needs " + key);
+            if (!description.clock_gate.empty())
+                line.fail("CC-008", "a cell has one clock_gate line");
+            if (!description.latch.empty())
+                line.fail("CC-008", "a clock gate's enable latch is its statetable, not a latch line");
+            description.clock_gate.push_back(gate);
         } else if (keyword == "clock") {
             while (!line.done())
                 description.clocks.push_back(line.word("clock pin"));
@@ -339,6 +371,17 @@ void bind(Description& description, const std::vector<std::string>& ports)
         if (std::find(description.inputs.begin(), description.inputs.end(), clock) == description.inputs.end())
             throw CharError("CC-020", description.cell + ": clock '" + clock + "' is not an input of the cell");
 
+    for (const auto& gate : description.clock_gate) {
+        auto is_input = [&](const std::string& pin) {
+            return std::find(description.inputs.begin(), description.inputs.end(), pin) != description.inputs.end();
+        };
+        if (!is_input(gate.clock) || !is_input(gate.enable) || gate.clock == gate.enable)
+            fail_at(description, gate.line, "CC-030", "the clock and enable pins must be two inputs of the cell");
+        require_output(description, gate.output, gate.line);
+        if (!description.is_clock(gate.clock))
+            fail_at(description, gate.line, "CC-030", "the clock pin " + gate.clock + " needs a clock line");
+    }
+
     for (const auto& arc : description.delays) {
         require_output(description, arc.output, arc.line);
         if (arc.steps.size() < 2)
@@ -396,6 +439,18 @@ void bind(Description& description, const std::vector<std::string>& ports)
         }
         if (state.nodes.empty())
             fail_at(description, state.line, "CC-029", "a leakage state needs the levels of its storage nodes");
+
+        // a clock gate sleeps only with its enable cleared, so an enabled state never enters the figure
+        for (const auto& gate : description.clock_gate) {
+            auto node = std::find_if(state.nodes.begin(), state.nodes.end(),
+                                     [&](const auto& entry) { return entry.first == gate.node; });
+            if (node == state.nodes.end())
+                fail_at(description, state.line, "CC-031",
+                        "a clock gate's sleep state must give its enable node " + gate.node + " a level");
+            if (node->second != 0)
+                fail_at(description, state.line, "CC-031",
+                        "'" + state.when + "' holds " + gate.node + " = 1, and a clock gate sleeps with it at 0");
+        }
         const auto& first = description.leakages.front().nodes;
         bool same = state.nodes.size() == first.size();
         for (std::size_t k = 0; same && k < first.size(); ++k)

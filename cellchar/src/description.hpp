@@ -10,8 +10,9 @@ namespace cellchar {
 
 enum class Edge { rise, fall };
 
-// what an output must do in a constraint or pulse trial
-enum class Expect { rise, fall, keep };
+// what an output must do in a constraint or pulse trial; pulse is one pulse of the same sense as the clock's,
+// at least a set share as wide
+enum class Expect { rise, fall, keep, pulse };
 
 struct Assignment {
     std::string pin;
@@ -75,12 +76,25 @@ struct HoldState {
     int line = 0;
 };
 
+// an integrated clock gate: its Liberty type and pins, the name of its statetable node, and the netlist
+// node that holds the enable, which every sleep state must hold at 0
+struct ClockGate {
+    std::string type;    // latch_posedge or latch_negedge
+    std::string clock;
+    std::string enable;
+    std::string output;
+    std::string state;   // the statetable's internal node
+    std::string node;    // the enable latch's output in the netlist
+    int line = 0;
+};
+
 struct Description {
     std::string cell;
     std::string file;
     std::string kit_cell;                                // nearest kit cell, whose index values are used
     std::vector<std::string> latch;                      // Liberty latch group: two names, then key value pairs
     std::vector<std::string> clocks;
+    std::vector<ClockGate> clock_gate;                   // none, or one
     std::vector<std::pair<std::string, std::string>> functions;  // output pin and its Liberty function
     std::vector<std::string> inputs;                     // signal inputs in port order, set by bind()
     std::vector<std::string> ports;                      // every port in the netlist's order, set by bind()

@@ -197,6 +197,13 @@ struct Search {
     Waves waves;                  // the steps before the edges
     int base_level = 0;           // the moved pin's level before its edge
     int related_level = 0;        // the reference pin's level before its edge
+
+    // a pulse follows the clock's sense, so an output that pulses low rests high
+    int rest_level() const { return pulse ? base_level : related_level; }
+
+    // a relaxed trial gives the nominal delay of an expected edge; a pulse search judges its output pulse
+    // against its own input pulse and needs none
+    bool has_nominal() const { return expect == Expect::rise || expect == Expect::fall || (expect == Expect::pulse && !pulse); }
 };
 
 // both edges, and the end of the transient, follow the value, so that any value fits the window
@@ -245,11 +252,22 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
              << "let c1 = moved + " << format_number(search.ramp / 2) << "\n"
              << "let r0 = reference - " << format_number(search.related_ramp / 2) << "\n"
              << "let r1 = reference + " << format_number(search.related_ramp / 2) << "\n"
-             << "let stop = last + " << format_number(search.settle) << "\n"
              << search.waves.alter(search.pin, " $&c0 " + format_number(search.base_level * vdd) + " $&c1 "
-                                                   + format_number((1 - search.base_level) * vdd))
-             << search.waves.alter(search.related, " $&r0 " + format_number(search.related_level * vdd) + " $&r1 "
-                                                       + format_number((1 - search.related_level) * vdd));
+                                                   + format_number((1 - search.base_level) * vdd));
+        std::string from = format_number(search.related_level * vdd);
+        std::string to = format_number((1 - search.related_level) * vdd);
+        if (search.expect == Expect::pulse) {
+            // the reference pin returns after a fixed pulse, whose width the output pulse is held to
+            deck << "let width = " << format_number(timing.clock_pulse + search.related_ramp) << "\n"
+                 << "let back = reference + width\n"
+                 << "let r2 = back - " << format_number(search.related_ramp / 2) << "\n"
+                 << "let r3 = back + " << format_number(search.related_ramp / 2) << "\n"
+                 << "if back gt last\n  let last = back\nend\n"
+                 << search.waves.alter(search.related, " $&r0 " + from + " $&r1 " + to + " $&r2 " + to + " $&r3 " + from);
+        } else {
+            deck << search.waves.alter(search.related, " $&r0 " + from + " $&r1 " + to);
+        }
+        deck << "let stop = last + " << format_number(search.settle) << "\n";
     }
 
     double step = max_step(timing, search.load) * 5;
@@ -260,22 +278,55 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
     deck << "meas tran m_end find v(" << out << ") at=$&stop\n";
 
     if (nominal) {
+        // an output pulse answers the reference edge, any other expected edge the moved one
+        bool falls = search.expect == Expect::pulse ? search.rest_level() == 1 : search.expect == Expect::fall;
         deck << "meas tran m_cross when v(" << out << ")=" << format_number(half) << " "
-             << cross_direction(search.expect == Expect::rise ? Edge::rise : Edge::fall) << "\n"
-             << "let nominal = m_cross - moved\n"
-             << "set s_nominal = \"$&nominal\"\n"
+             << cross_direction(falls ? Edge::fall : Edge::rise) << "\n"
+             << "let nominal = m_cross - " << (search.expect == Expect::pulse ? "reference" : "moved") << "\n";
+        if (search.pulse) {
+            // an output that moves only after the pulse has ended answers its closing edge
+            deck << "set s_answer = 0\n"
+                 << "if m_cross gt (moved + width)\n"
+                 << "  set s_answer = 1\n"
+                 << "  let nominal = m_cross - moved - width\n"
+                 << "end\n";
+        }
+        deck << "set s_nominal = \"$&nominal\"\n"
              << "echo cellchar nominal " << search.id << " $&nominal $&m_end\n";
         return;
     }
 
     double high = (1 - timing.rail_margin) * vdd;
     double low = timing.rail_margin * vdd;
-    if (search.expect == Expect::keep) {
+    if (search.expect == Expect::pulse) {
+        // exactly one pulse from the rest level, at least its share of the input pulse between the 50%
+        // points, begun by the deadline where there is one, and back at rest by the end
+        bool low_pulse = search.rest_level() == 1;
+        deck << "let away = v(" << out << ") " << (low_pulse ? "lt " : "gt ") << format_number(half) << "\n"
+             << "let count = length(away)\n"
+             << "let last_point = count - 1\n"
+             << "let prior_point = count - 2\n"
+             << "let moves = away[1,$&last_point] - away[0,$&prior_point]\n"
+             << "let starts = mean(moves gt 0.5) * (count - 1)\n"
+             << "let ends = mean(moves lt -0.5) * (count - 1)\n"
+             << "let pass = 0\n"
+             << "if (away[0] lt 0.5) and (abs(starts - 1) lt 0.5) and (abs(ends - 1) lt 0.5)\n"
+             << "  meas tran m_start when v(" << out << ")=" << format_number(half) << " "
+             << (low_pulse ? "fall=1" : "rise=1") << "\n"
+             << "  meas tran m_stop when v(" << out << ")=" << format_number(half) << " "
+             << (low_pulse ? "rise=1" : "fall=1") << "\n"
+             << "  let pass = ((m_stop - m_start) ge " << format_number(timing.pulse_share) << " * width) and (m_end "
+             << (low_pulse ? "gt " + format_number(high) : "lt " + format_number(low)) << ")\n";
+        if (!search.pulse)
+            deck << "  let deadline = reference + " << format_number(timing.delay_margin) << " * ($s_nominal)\n"
+                 << "  let pass = pass and (m_start le deadline)\n";
+        deck << "end\n";
+    } else if (search.expect == Expect::keep) {
         deck << "let pass = (vecmin(v(" << out << ")) gt " << format_number(high) << ") or (vecmax(v(" << out
              << ")) lt " << format_number(low) << ")\n";
     } else {
-        // for a pulse the output answers its first edge, otherwise the moved edge
-        deck << "let deadline = moved + "
+        // for a pulse the output answers the edge its relaxed trial answered, otherwise the moved edge
+        deck << "let deadline = moved + " << (search.pulse ? "$s_answer * width + " : "")
              << format_number(timing.delay_margin) << " * ($s_nominal)\n"
              << "meas tran m_deadline find v(" << out << ") at=$&deadline\n";
         if (search.expect == Expect::rise)
@@ -300,7 +351,7 @@ void emit_search(std::ostringstream& deck, const Job& job, const Search& search,
     if (first)
         deck << "set s_seed = \"" << format_number(search.pulse ? timing.relaxed / 4 : 0.0) << "\"\n";
 
-    if (search.expect != Expect::keep) {
+    if (search.has_nominal()) {
         double relaxed = timing.relaxed + search.ramp + search.related_ramp;
         deck << "set s_value = \"" << format_number(relaxed) << "\"\n";
         emit_trial(deck, job, search, true);
@@ -471,7 +522,7 @@ int transient_limit(const Job& job)
     int cap = 2 + 2 * job.timing.widen_limit + job.timing.bisect_limit;
     int count = static_cast<int>(delay_runs(job).size() + capacitance_runs(job).size() + job.description.holds.size());
     for (const auto& search : searches(job))
-        count += cap + (search.expect != Expect::keep ? 1 : 0);
+        count += cap + (search.has_nominal() ? 1 : 0);
     return count;
 }
 
@@ -878,10 +929,16 @@ CellResults parse_results(const Job& job, const std::string& log)
     }
 
     // constraints and pulse widths: the greatest over the lines of one key
+    std::map<std::string, Search> by_id;
+    for (auto& search : searches(job))
+        by_id.emplace(search.id, std::move(search));
     auto search_value = [&](const std::string& id, int line_number, const std::string& output, Expect expect) {
-        if (expect != Expect::keep) {
+        const Search& search = by_id.at(id);
+        if (search.has_nominal()) {
             double end = take("nominal " + id, 2)[1];
             double rail = expect == Expect::rise ? vdd : 0;
+            if (expect == Expect::pulse)
+                rail = search.rest_level() * vdd;
             if (std::fabs(end - rail) > timing.rail_margin * vdd)
                 fail("CC-062", "search " + id + " from line " + std::to_string(line_number) + ": the relaxed trial left "
                                    + output + " at " + format_number(end) + " V, so no trial can pass");

@@ -35,6 +35,8 @@ struct Timing {
     double delay_margin = 1.10;      // an expected edge may be this much later than nominal
     double rail_margin = 0.10;       // an output with no edge stays this close to its rail
     double relaxed = 2e-9;           // constraint and pulse values far from the boundary
+    double clock_pulse = 2e-9;       // flat top of the reference pin's pulse where a trial expects an output pulse
+    double pulse_share = 0.90;       // an expected output pulse is at least this share of its input pulse
     double gmin = 1e-17;
     double gmin_check = 1e-18;
     double gmin_tolerance = 0.01;

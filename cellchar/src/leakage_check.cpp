@@ -281,6 +281,13 @@ std::string leakage_deck(const std::vector<LeakageCell>& cells, const std::vecto
             lets += "let v_" + node + " = v(" + node + ")\n";
             line += " node " + node + " " + format_number(levels.at(pin) * vdd) + " $&v_" + node;
         }
+        if (!cell.enable.empty()) {
+            std::string inner = "x" + std::to_string(k) + "." + lower(cell.enable);
+            std::string name = "v_enable" + tag;
+            nodesets += " v(" + inner + ")=0";
+            lets += "let " + name + " = v(" + inner + ")\n";
+            line += " node " + inner + " 0 $&" + name;
+        }
         if (!nodesets.empty())
             deck << ".nodeset" << nodesets << "\n";
         echoes.push_back(lets + line + "\n");

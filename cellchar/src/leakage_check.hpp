@@ -27,11 +27,13 @@ struct LeakageCell {
     std::vector<std::string> ports;    // in the netlist's order
     std::vector<std::string> outputs;
     std::string netlist;               // absolute path
+    std::string enable;                // a clock gate's enable node, held at 0 in every sleep state; else empty
 };
 
 // One instance per claim, each on its own supply and input sources, and every input must have a level in the
 // when string. Each output it names is set to its level with .nodeset, and so are the inverters between that
 // output and the storage node, found in the netlist, because the output alone does not decide the loop's state.
+// A clock gate's enable node is set to 0 and must settle there, because a clock gate sleeps only with EN = 0.
 std::string leakage_deck(const std::vector<LeakageCell>& cells, const std::vector<LeakageClaim>& claims,
                          const Corner& corner, const std::string& models, double gmin = 1e-17);
 

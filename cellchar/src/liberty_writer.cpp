@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "error.hpp"
+#include "log_text.hpp"
 
 namespace cellchar {
 
@@ -167,6 +168,12 @@ void write_input(Writer& writer, const CellView& cell, const std::string& pin)
     writer.open("pin (\"" + pin + "\")");
     writer.attribute("direction", "input");
     writer.attribute("clock", description.is_clock(pin) ? "true" : "false");
+    for (const auto& gate : description.clock_gate) {
+        if (gate.clock == pin)
+            writer.attribute("clock_gate_clock_pin", "true");
+        if (gate.enable == pin)
+            writer.attribute("clock_gate_enable_pin", "true");
+    }
     auto figures = results.pins.find(pin);
     if (figures == results.pins.end())
         throw CharError("CC-070", description.cell + ": input " + pin + " has no capacitance state");
@@ -203,16 +210,23 @@ void write_input(Writer& writer, const CellView& cell, const std::string& pin)
         writer.close();
     }
 
+    // high and low pulse widths of one pin share a timing group
+    std::vector<const PulseTable*> pulses;
     for (const auto& pulse : results.pulses)
-        if (pulse.pin == pin) {
-            writer.open("timing ()");
-            writer.quoted("related_pin", pin);
-            writer.quoted("related_output_pin", pulse.output);
-            writer.attribute("timing_type", "min_pulse_width");
-            writer.table(pulse.first_edge == Edge::rise ? "rise_constraint" : "fall_constraint", kPulseTemplate,
-                         pulse.value);
-            writer.close();
-        }
+        if (pulse.pin == pin)
+            pulses.push_back(&pulse);
+    if (!pulses.empty()) {
+        writer.open("timing ()");
+        writer.quoted("related_pin", pin);
+        writer.quoted("related_output_pin", pulses.front()->output);
+        writer.attribute("timing_type", "min_pulse_width");
+        for (Edge edge : {Edge::rise, Edge::fall})
+            for (const auto* pulse : pulses)
+                if (pulse->first_edge == edge)
+                    writer.table(edge == Edge::rise ? "rise_constraint" : "fall_constraint", kPulseTemplate,
+                                 pulse->value);
+        writer.close();
+    }
     writer.close();
 }
 
@@ -221,7 +235,15 @@ void write_output(Writer& writer, const CellView& cell, const std::string& pin, 
     const CellResults& results = *cell.results;
     writer.open("pin (\"" + pin + "\")");
     writer.attribute("direction", "output");
-    writer.quoted("function", function);
+    bool gated = false;
+    for (const auto& gate : cell.description->clock_gate)
+        gated = gated || gate.output == pin;
+    if (gated) {
+        writer.attribute("clock_gate_out_pin", "true");
+        writer.quoted("state_function", function);
+    } else {
+        writer.quoted("function", function);
+    }
     writer.attribute("max_capacitance", number(cell.max_capacitance));
     writer.quoted("related_power_pin", "VPWR");
     writer.quoted("related_ground_pin", "VGND");
@@ -310,6 +332,8 @@ std::string write_liberty(const std::string& library, const Corner& corner, cons
             writer.quoted("when", leakage.when);
             writer.close();
         }
+        for (const auto& gate : description.clock_gate)
+            writer.quoted("clock_gating_integrated_cell", gate.type);
         if (!description.latch.empty()) {
             writer.open("latch (\"" + description.latch[0] + "\", \"" + description.latch[1] + "\")");
             for (std::size_t k = 2; k + 1 < description.latch.size(); k += 2)
@@ -328,6 +352,19 @@ std::string write_liberty(const std::string& library, const Corner& corner, cons
                 }
             if (!output)
                 write_input(writer, cell, port);
+        }
+
+        // the enable latch of a clock gate, transparent while the clock is high for latch_negedge
+        for (const auto& gate : description.clock_gate) {
+            const char* open = gate.type == "latch_negedge" ? "H" : "L";
+            const char* shut = gate.type == "latch_negedge" ? "L" : "H";
+            writer.open("pin (\"" + gate.state + "\")");
+            writer.attribute("direction", "internal");
+            writer.quoted("internal_node", gate.state);
+            writer.close();
+            writer.open("statetable (\"" + gate.clock + " " + gate.enable + "\", \"" + gate.state + "\")");
+            writer.quoted("table", std::string(open) + " L : - : L, " + open + " H : - : H, " + shut + " - : - : N");
+            writer.close();
         }
         writer.close();
     }
@@ -398,17 +435,26 @@ double lef_area(const std::string& path, const std::string& cell)
     std::ifstream file(path);
     if (!file)
         throw CharError("CC-073", cell + ": cannot read the LEF " + path);
+
+    // the cell's own MACRO, so that a library LEF of many cells serves as well as a cell's own
     std::string word;
-    while (file >> word)
-        if (word == "SIZE") {
+    bool inside = false;
+    while (file >> word) {
+        if (word == "MACRO") {
+            std::string name;
+            file >> name;
+            inside = name == cell;
+        } else if (inside && word == "SIZE") {
+            std::string width_text, by, height_text, end;
             double width = 0;
             double height = 0;
-            std::string by;
-            if (!(file >> width >> by >> height) || by != "BY" || width <= 0 || height <= 0)
+            if (!(file >> width_text >> by >> height_text >> end) || by != "BY" || end != ";"
+                || !parse_number(width_text, width) || !parse_number(height_text, height) || width <= 0 || height <= 0)
                 throw CharError("CC-073", cell + ": " + path + ": garbled SIZE line");
             return width * height;
         }
-    throw CharError("CC-073", cell + ": " + path + ": no SIZE line");
+    }
+    throw CharError("CC-073", cell + ": " + path + ": no SIZE line in a MACRO " + cell);
 }
 
 }  // namespace cellchar

@@ -30,7 +30,7 @@ namespace {
 const char* kUsage =
     "CC-090 usage:\n"
     "  cellchar liberty --limits FILE.toml --out DIR [--corner NAME]... [-j N] [--cells DIR] [--netlists DIR]\n"
-    "                   [--lef DIR] [--work DIR] CELL...\n"
+    "                   [--lef DIR|FILE] [--library NAME] [--work DIR] CELL...\n"
     "  cellchar verilog --lib FILE.lib --out FILE.v [--cells DIR] CELL...\n"
     "  cellchar check-specify --lib FILE.lib --verilog FILE.v\n"
     "  cellchar check-leakage --lib FILE.lib --limits FILE.toml --corner NAME [--cells DIR] [--netlists DIR]\n"
@@ -45,6 +45,7 @@ struct Options {
     std::string cells = "cells";
     std::string netlists = "build/extracted";
     std::string lef = "lef";
+    std::string library = "ifk_ll";
     std::string work = "build/char";
     std::vector<std::string> corners;
     std::vector<std::string> names;
@@ -78,6 +79,8 @@ Options parse(int argc, char** argv)
             options.netlists = value();
         else if (arg == "--lef")
             options.lef = value();
+        else if (arg == "--library")
+            options.library = value();
         else if (arg == "--work")
             options.work = value();
         else if (arg == "--corner")
@@ -163,7 +166,8 @@ int run_liberty(const Options& options)
     std::vector<double> areas;
     for (const auto& cell : options.names) {
         loaded.push_back(load_cell(options, cell));
-        areas.push_back(cellchar::lef_area(options.lef + "/" + cell + ".lef", cell));
+        std::string lef = fs::is_regular_file(options.lef) ? options.lef : options.lef + "/" + cell + ".lef";
+        areas.push_back(cellchar::lef_area(lef, cell));
     }
 
     std::vector<cellchar::Job> jobs;
@@ -271,7 +275,7 @@ int run_liberty(const Options& options)
             view.max_capacitance = job.grids.load.back();
             views.push_back(view);
         }
-        std::string library = "ifk_ll__" + corners[c].name;
+        std::string library = options.library + "__" + corners[c].name;
         cellchar::write_file(options.out + "/" + library + ".lib", cellchar::write_liberty(library, corners[c], views));
     }
     return 0;
@@ -317,6 +321,8 @@ int run_check_leakage(const Options& options)
         cellchar::LeakageCell cell{name, loaded.description.ports, {}, loaded.netlist};
         for (const auto& [pin, function] : loaded.description.functions)
             cell.outputs.push_back(pin);
+        for (const auto& gate : loaded.description.clock_gate)
+            cell.enable = gate.node;
         cells.push_back(cell);
     }
 

@@ -47,6 +47,16 @@ inline bool too_close(const Rect& a, const Rect& b, Coord spacing) {
     return gap_x(a, b) < spacing && gap_y(a, b) < spacing;
 }
 
+// Two poly contacts' npc, each the cut grown by the enclosure, that lie diagonally apart and closer than the
+// spacing on the Euclidean metric. Magic bridges such a gap with a patch that widens into the corner, and the
+// patch can come too close to a third contact's npc. Gaps along one axis bridge into a plain rectangle.
+inline bool npc_diagonal_clash(const Rect& a, const Rect& b, Coord enclosure, Coord spacing) {
+    Rect na{a.x0 - enclosure, a.y0 - enclosure, a.x1 + enclosure, a.y1 + enclosure};
+    Rect nb{b.x0 - enclosure, b.y0 - enclosure, b.x1 + enclosure, b.y1 + enclosure};
+    double gx = double(gap_x(na, nb)), gy = double(gap_y(na, nb));
+    return gx > 0 && gy > 0 && gx * gx + gy * gy < double(spacing) * double(spacing);
+}
+
 // Magic layer names of sky130A
 enum class Layer { Nwell, Pwell, Ndiff, Pdiff, Nmos, Pmoshvt, Ndiffc, Pdiffc, Poly, Polycont, Locali, Viali, Metal1 };
 

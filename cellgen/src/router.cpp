@@ -199,8 +199,14 @@ void Maze::find_conflicts() {
     }
     std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return extent[a].x0 < extent[b].x0; });
 
+    // contacts whose npc Magic would bridge across a corner must keep npc.2 apart
+    Coord npc = tech_.rule("npc_licon_enclosure");
+    Coord npc_gap = tech_.rule("npc_spacing");
+    reach = std::max(reach, 2 * npc + npc_gap);
     auto close = [&](const Shape& sa, const Shape& sb) {
-        return sa.layer == sb.layer && too_close(sa.rect, sb.rect, spacing(sa.layer));
+        if (sa.layer != sb.layer) return false;
+        if (too_close(sa.rect, sb.rect, spacing(sa.layer))) return true;
+        return sa.layer == Layer::Polycont && npc_diagonal_clash(sa.rect, sb.rect, npc, npc_gap);
     };
     for (size_t i = 0; i < order.size(); ++i) {
         size_t a = order[i];

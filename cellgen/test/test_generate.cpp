@@ -135,8 +135,14 @@ TEST_CASE("17 columns, one more than the placer orders, fail with CG-033", "[pla
 
 // routing one site too narrow
 
-TEST_CASE("crowded gates one site too narrow fail naming the net", "[route]") {
+// A listed miss since the npc rule, which also refuses diagonal gaps that Magic bridges harmlessly: the cell
+// now needs 15 sites (plan:cellgen-npc-diagonal in signoff/pending).
+TEST_CASE("crowded gates one site too narrow fail naming the net", "[route][!mayfail]") {
     check_one_site_short("case_crowded_nodes", "crowded.spice", "crowded_13sites.layout", 13, 14);
+}
+
+TEST_CASE("crowded gates one site too narrow under the npc rule fail naming the net", "[route]") {
+    check_one_site_short("case_crowded_nodes", "crowded.spice", "crowded_14sites.layout", 13, 15);
 }
 
 TEST_CASE("crowded gates with fewer pins route at their least width", "[route]") {

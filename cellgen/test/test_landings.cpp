@@ -474,6 +474,77 @@ TEST_CASE("met1 of every cell under cells/ is at most 0.14 um wide outside its m
     }
 }
 
+// every pair of poly contacts whose npc Magic would bridge across a corner, as "(x, y) and (x, y)" in um
+static std::vector<std::string> diagonal_npc(const std::vector<cellgen::Rect>& contacts) {
+    std::vector<std::string> pairs;
+    for (size_t a = 0; a < contacts.size(); ++a)
+        for (size_t b = a + 1; b < contacts.size(); ++b)
+            if (cellgen::npc_diagonal_clash(contacts[a], contacts[b], tech().rule("npc_licon_enclosure"),
+                                            tech().rule("npc_spacing"))) {
+                std::ostringstream text;
+                text << "(" << contacts[a].x0 * 0.005 << ", " << contacts[a].y0 * 0.005 << ") and ("
+                     << contacts[b].x0 * 0.005 << ", " << contacts[b].y0 * 0.005 << ")";
+                pairs.push_back(text.str());
+            }
+    return pairs;
+}
+
+TEST_CASE("npc of two poly contacts clashes only diagonally and closer than npc.2, in either order", "[npc]") {
+    using cellgen::Rect;
+    cellgen::Coord enclosure = units(0.10), spacing = units(0.27);
+    Rect cut{0, 0, units(0.17), units(0.17)};
+    auto at = [&](double dx, double dy) {
+        return Rect{cut.x0 + units(dx), cut.y0 + units(dy), cut.x1 + units(dx), cut.y1 + units(dy)};
+    };
+    // npc gaps of 0.165 by 0.215 um lie 0.2710 um apart on the diagonal, 0.160 by 0.215 um 0.2680 um
+    Rect corner = at(0.17 + 0.2 + 0.165, 0.17 + 0.2 + 0.215);
+    Rect nearer = at(0.17 + 0.2 + 0.160, 0.17 + 0.2 + 0.215);
+    Rect beside = at(0.17 + 0.2 + 0.10, 0.0);
+    for (bool swapped : {false, true}) {
+        auto clash = [&](const Rect& other) {
+            return swapped ? cellgen::npc_diagonal_clash(other, cut, enclosure, spacing)
+                           : cellgen::npc_diagonal_clash(cut, other, enclosure, spacing);
+        };
+        CHECK_FALSE(clash(corner));
+        CHECK(clash(nearer));
+        CHECK_FALSE(clash(beside));
+        CHECK_FALSE(clash(at(0.17 + 0.2, 0.17 + 0.2)));
+    }
+}
+
+// The case is ifk_ll__dlclkn_1 as cellgen drew it before the rule: KLayout's deck found npc.2 at (5.70, 1.26),
+// where Magic had bridged the npc of the contacts at (4.955, 1.105) and (5.435, 1.615) into a patch 0.23 um
+// from the contact at (5.905, 0.935).
+TEST_CASE("no two poly contacts of a cell under cells/ clash in npc, and the case drawn before the rule does",
+          "[npc][cells]") {
+    std::vector<cellgen::Rect> before;
+    std::istringstream mag(contents(fs::path(CELLGEN_CASES) / "npc_diagonal.mag"));
+    std::string line;
+    bool inside = false;
+    while (std::getline(mag, line)) {
+        if (line.rfind("<< ", 0) == 0) inside = line == "<< polycont >>";
+        else if (inside && line.rfind("rect ", 0) == 0) {
+            cellgen::Rect rect;
+            std::istringstream words(line.substr(5));
+            REQUIRE(static_cast<bool>(words >> rect.x0 >> rect.y0 >> rect.x1 >> rect.y1));
+            before.push_back(rect);
+        }
+    }
+    REQUIRE(before.size() == 9);
+    CHECK(diagonal_npc(before) == std::vector<std::string>{"(4.955, 1.105) and (5.435, 1.615)"});
+
+    for (const auto& folder : cell_folders()) {
+        cellgen::Request request = cell_request(folder);
+        INFO(request.cell);
+        cellgen::Result result = cellgen::generate(request);
+        std::vector<cellgen::Rect> contacts;
+        for (const auto& shape : result.layout.shapes)
+            if (shape.layer == Layer::Polycont) contacts.push_back(shape.rect);
+        CHECK(contacts.size() > 0);
+        CHECK(diagonal_npc(contacts) == std::vector<std::string>{});
+    }
+}
+
 // command line
 
 TEST_CASE("the summary line gives the internal met1 and the least free landings", "[landing][cli]") {

@@ -1,7 +1,8 @@
 * five small gates sharing inputs; case_crowded and case_crowded_pins, the
 * same gates with X0 and X2 brought out as pins, route at the width they are
-* placed in, and case_crowded_nodes, with X1 and M2 brought out as well, only
-* one site wider
+* placed in, and case_crowded_nodes, with X1 and M2 brought out as well, one
+* site wider before cellgen kept diagonal npc gaps at npc.2 and two sites
+* wider since
 
 .subckt case_crowded A B VGND VNB VPB VPWR X3 X4
 XP0 X0 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
