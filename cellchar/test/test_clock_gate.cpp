@@ -45,6 +45,24 @@ cellchar::Job gate_job(const std::string& cell, const std::string& description)
     return job;
 }
 
+// a search on an ideal gate that no trial passes fails for want of a bracket
+void check_never_passes(const std::string& cell, const std::string& description)
+{
+    auto outcome = cellchar::run_job(gate_job(cell, description));
+    INFO(cell << ": " << outcome.message);
+    CHECK_FALSE(outcome.ok);
+    CHECK_THAT(outcome.message, ContainsSubstring("CC-062") && ContainsSubstring("upper end never passed"));
+}
+
+// the one constraint of a description, in ns
+double constraint_of(const std::string& cell, const std::string& description)
+{
+    auto outcome = cellchar::run_job(gate_job(cell, description));
+    INFO(cell << ": " << outcome.message);
+    REQUIRE(outcome.ok);
+    return outcome.results.constraints.at(0).value.values[0][0];
+}
+
 std::string pdk_root()
 {
     const char* root = std::getenv("PDK_ROOT");
@@ -56,21 +74,12 @@ std::string pdk_root()
 TEST_CASE("a GCLK pulse 85% or 89% as wide as CLK's fails every setup trial, and 91% passes near the latch's boundary",
           "[gate]")
 {
-    for (const char* cell : {"gate_pulse_85", "gate_pulse_89"}) {
-        auto job = gate_job(cell, "gate_setup.char");
-        auto outcome = cellchar::run_job(job);
-        INFO(cell << ": " << outcome.message);
-        CHECK_FALSE(outcome.ok);
-        CHECK_THAT(outcome.message, ContainsSubstring("CC-062") && ContainsSubstring("upper end never passed"));
-    }
+    check_never_passes("gate_pulse_85", "gate_setup.char");
+    check_never_passes("gate_pulse_89", "gate_setup.char");
 
     // the switch opens as CLK falls through 50%, and EN must be past half way by then (0.7 ps of its 1 ps time
     // constant after GATE's 50% point)
-    auto job = gate_job("gate_pulse_91", "gate_setup.char");
-    auto outcome = cellchar::run_job(job);
-    INFO(outcome.message);
-    REQUIRE(outcome.ok);
-    double setup = outcome.results.constraints.at(0).value.values[0][0];
+    double setup = constraint_of("gate_pulse_91", "gate_setup.char");
     CHECK(setup > -0.001);
     CHECK(setup < 0.003);
 }
@@ -89,19 +98,11 @@ TEST_CASE("the least CLK low pulse is ten times the GCLK delay, where GCLK keeps
 
 TEST_CASE("a gated GCLK that dips 15% toward ground fails every trial, and a 9% dip passes", "[gate]")
 {
-    auto dipping = gate_job("gate_dip_15", "gate_gated.char");
-    auto failed = cellchar::run_job(dipping);
-    INFO(failed.message);
-    CHECK_FALSE(failed.ok);
-    CHECK_THAT(failed.message, ContainsSubstring("CC-062") && ContainsSubstring("upper end never passed"));
+    check_never_passes("gate_dip_15", "gate_gated.char");
 
     // Enabled, GCLK follows CLK down from the start of its ramp, so EN must have fallen to 0.1 (2.3 ps of the
     // switch's 1 ps time constant) before CLK is 10% down (6.67 ps before its 50% point): 9.0 ps in all.
-    auto job = gate_job("gate_dip_9", "gate_gated.char");
-    auto outcome = cellchar::run_job(job);
-    INFO(outcome.message);
-    REQUIRE(outcome.ok);
-    double setup = outcome.results.constraints.at(0).value.values[0][0];
+    double setup = constraint_of("gate_dip_9", "gate_gated.char");
     CHECK(setup > 0.0070);
     CHECK(setup < 0.0105);
 }
