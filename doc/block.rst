@@ -1,7 +1,7 @@
 ifk_ll_regbank
 ==============
 
-ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow word, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1. Each of the four words is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. The shadow word is eight more ifk_ll__dlrtn_1 behind the library's negative-edge clock gate, ifk_ll__dlclkn_1. Its gated clock idles high and drives GATE_N directly, without an inverter. ifk_ll__dlrtp_1 is therefore placed 16 times, ifk_ll__dlrtn_1 24 times and ifk_ll__dlclkn_1 once. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock, the shadow word's included. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands. The figures under Results predate the shadow word. Those of the block with it will come from the next run of the flow.
+ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow word, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1. Each of the four words is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. The shadow word is eight more ifk_ll__dlrtn_1 behind the library's negative-edge clock gate, ifk_ll__dlclkn_1. Its gated clock idles high and drives GATE_N directly, without an inverter. ifk_ll__dlrtp_1 is therefore placed 16 times, ifk_ll__dlrtn_1 24 times and ifk_ll__dlclkn_1 once. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock, the shadow word's included. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll insta
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``). The same run of e31f56a gave the same cell counts, flips and violations by iteration, and so did a run of ``make block`` on all 8 cores of this machine after the comment change of f9072e8 (cell counts and violations).
+The figures below come from the clean-clone CI run of commit 96412c8 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``), the first with the shadow word.
 
 .. list-table::
    :header-rows: 1
@@ -63,16 +63,19 @@ The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci
      - Instances
    * - library latches
      - ifk_ll__dlrtp_1, ifk_ll__dlrtn_1
-     - 16, 16
+     - 16, 24
+   * - library clock gate
+     - ifk_ll__dlclkn_1
+     - 1
    * - word clock gates
      - sky130_fd_sc_hd__dlclkp_1
      - 4
    * - clock inverters of words 2 and 3, cloned by clock-tree synthesis
-     - sky130_fd_sc_hd__clkinv_1
-     - 16
+     - sky130_fd_sc_hd__clkinv_1, clkinv_2
+     - 16, 1
    * - clock tree
      - sky130_fd_sc_hd__clkbuf_4
-     - 15
+     - 18
    * - read multiplexer
      - sky130_fd_sc_hd__mux4_2
      - 8
@@ -80,59 +83,77 @@ The figures below come from the clean-clone CI run of commit 67713f3 (``bash .ci
      - sky130_fd_sc_hd__and3_1, and3b_1, nor3b_1
      - 4
    * - port buffers
-     - sky130_fd_sc_hd__clkdlybuf4s50_1
-     - 22
+     - sky130_fd_sc_hd__clkdlybuf4s25_1
+     - 31
    * - rst_n buffer
      - sky130_fd_sc_hd__buf_4
      - 1
    * - taps
      - sky130_fd_sc_hd__tapvpwrvgnd_1
-     - 27
+     - 28
    * - fill
      - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 162
+     - 170
    * - all
      -
-     - 325
+     - 322
 
-Both latches are placed in both row flips (ifk_ll__dlrtp_1 7 times N and 9 times FS, ifk_ll__dlrtn_1 9 times N and 7 times FS). The die is 48.525 um square and the core 2001.9 um2. The placed cells other than fill cover 1276 um2, 64% of the core, as the flow's final report gives it. signoff counts 287 instances in the routed block (``routed_instances``), matches 1236 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.91 ns against the 5 ns clock, with no negative slack, and the detailed router found no antenna violation. signoff's routed check does not judge timing, antennas or density.
+Both latches are placed in both row flips (ifk_ll__dlrtp_1 8 times N and 8 times FS, ifk_ll__dlrtn_1 9 times N and 15 times FS), and the clock gate once, N. The die is 52.615 um square and the core 2318.5 um2. The placed cells other than fill cover 1554 um2, 67% of the core, as the flow's final report gives it. signoff counts 322 instances in the routed block (``routed_instances``), matches 1489 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.58 ns against the 5 ns clock, with no negative slack, and global routing found no antenna violation. signoff's routed check does not judge timing, antennas or density.
 
-The detailed router's violations by iteration, and those that touch a library cell, are below for the cells as drawn at 13bf6f7 and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the same RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
+OpenSTA takes ifk_ll__dlclkn_1 as a falling clock-gating check, from its Liberty cell's ``clock_gating_integrated_cell``. Read with the typical Liberty files and the flow's final constraints on that run's 6_final.odb, with parasitics estimated from global routing, shadow_we reaches the gate with 1.04 ns of setup slack (0.49 ns of Liberty setup before the falling edge at 2.79 ns) and 3.64 ns of hold slack.
+
+One kit cell is kept out of the block. In the first run with the shadow word, hold repair placed a sky130_fd_sc_hd__clkdlybuf4s15_1, and Magic's full DRC in signoff's routed check reported licon.8a at two of its poly contacts, where 0.07 um of poly lies beside the licon. The same cell alone, flattened in either flip, gave no such report, so the cause was not found. block/config.mk adds the cell to ``DONT_USE_CELLS``, and the flow buffers the ports with clkdlybuf4s25_1 instead.
+
+The detailed router's violations by iteration, and those that touch a library cell, are below for the block of 96412c8 and for the four-word block of 13bf6f7, whose cells were drawn before cellgen's npc rule moved their poly contacts, and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the four-word RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Iteration
+     - 96412c8, violations
+     - 96412c8, touching a library cell
      - 13bf6f7, violations
      - 13bf6f7, touching a library cell
      - 2495458, violations
      - kit latches, violations
    * - 0
+     - 51
+     - no report
      - 18
      - no report
      - 125
      - 5
    * - 1
+     - 44
+     - 32
      - 19
      - 14
      - 89
      - 2
    * - 2
+     - 48
+     - 47
      - 12
      - 12
      - 84
      - 0
    * - 3
+     - 2
+     - 2
      - 0
      - 0
      - 84
      -
    * - 4
+     - 2
+     - 2
      -
      -
      - 43
      -
    * - 5
+     - 0
+     - 0
      -
      -
      - 41
@@ -140,10 +161,14 @@ The detailed router's violations by iteration, and those that touch a library ce
    * - 6
      -
      -
+     -
+     -
      - 41
      -
 
-The library's latches still cost the router more than the kit's. Most of the violations of the middle iterations touch a library cell, and ifk_ll__dlrtp_1 keeps over four times the met1 of the kit's dlrtp_1 (below).
+The block of 96412c8 has 41 library cells against 32 and routes to zero in five iterations against three, and nearly every marker of iterations 1 to 4 touches a library cell. Of the 48 markers after iteration 2, 23 name net33, the buf_4 output that carries rst_n to the RESET_B of all 40 latches, together with a latch or a gated clock net.
+
+The library's cells still cost the router more than the kit's, and ifk_ll__dlrtp_1 keeps over four times the met1 of the kit's dlrtp_1 (below).
 
 The met1 that each cell keeps between its rails is an obstruction to the block's router. cellgen prints it for every cell it writes (``make cells``), and the kit's figure is the metal1 of its LEF between the rails.
 
@@ -153,9 +178,11 @@ The met1 that each cell keeps between its rails is an obstruction to the block's
    * - Cell
      - Internal met1 (um2)
    * - ifk_ll__dlrtp_1
-     - 2.621
+     - 2.737
    * - ifk_ll__dlrtn_1
-     - 1.591
+     - 1.792
+   * - ifk_ll__dlclkn_1
+     - 3.245
    * - sky130_fd_sc_hd__dlrtp_1
      - 0.59
 
@@ -174,11 +201,14 @@ Stage time
    * - clean-clone CI run of e31f56a
      - 2
      - 136 s
+   * - clean-clone CI run of 96412c8, with the shadow word
+     - 2
+     - 171 s
    * - ``make block`` on this machine after the comment change
      - 8
      - 104 s
 
-The flow's own steps took 70 s of the 111 s, detailed routing 28 s of them, and 90 s of the 136 s, detailed routing 38 s. The rest is the flow's own make and the scripts that follow it. The block is too small for the flow to use more cores, so the stage takes about as long on 8 cores as on 2. Its budget is 8 minutes on 2 cores.
+The flow's own steps took 70 s of the 111 s, detailed routing 28 s of them, 90 s of the 136 s, detailed routing 38 s, and 134 s of the 171 s, detailed routing 97 s. The rest is the flow's own make and the scripts that follow it. The block is too small for the flow to use more cores, so the stage takes about as long on 8 cores as on 2. Its budget is 8 minutes on 2 cores.
 
 Picture
 -------

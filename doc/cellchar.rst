@@ -6,6 +6,8 @@ cellchar characterises each cell on the netlist that ``signoff extract`` writes 
 ::
 
     cellchar liberty --limits signoff/ifk_ll.limits.toml --out build/lib -j N CELL...
+    cellchar liberty --limits signoff/ifk_ll.limits.toml --out build/compare --cells benches/kit \
+        --lef $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef --library kit -j N KIT_CELL...
     cellchar verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out build/verilog/ifk_ll.v CELL...
     cellchar check-specify --lib lib/ifk_ll__tt_025C_1v80.lib --verilog verilog/ifk_ll.v
     cellchar check-leakage --lib lib/ifk_ll__CORNER.lib --limits signoff/ifk_ll.limits.toml --corner CORNER CELL...

@@ -33,7 +33,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
      - One ngspice process per cell and corner, constraint searches seeded from the neighbouring grid point, faults that rebuild only their own cell, one model load per corner in the leakage study, and stage budgets with lines for installation and margin.
-     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. Later part for the leakage study and the faults (``plan:review-R4``).
+     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. The icg_swap fault draws only ifk_ll__dlclkn_1 again, and took 9.5 s of a 48 s sign-off stage in the CI run of 96412c8. Later part for the leakage study and the zero-area fault (``plan:review-R4``).
    * - R5
      - medium
      - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
