@@ -178,8 +178,6 @@ Description parse_description(const std::string& text, const std::string& cell, 
                 description.latch.push_back(line.word("latch word"));
             if (description.latch.size() < 4 || description.latch.size() % 2 != 0)
                 line.fail("CC-008", "latch needs two names and key value pairs");
-            if (!description.clock_gate.empty())
-                line.fail("CC-008", "a clock gate's enable latch is its statetable, not a latch line");
         } else if (keyword == "clock_gate") {
             ClockGate gate;
             gate.line = number;
@@ -203,8 +201,6 @@ Description parse_description(const std::string& text, const std::string& cell, 
                     line.fail("CC-008", "clock_gate needs " + key);
             if (!description.clock_gate.empty())
                 line.fail("CC-008", "a cell has one clock_gate line");
-            if (!description.latch.empty())
-                line.fail("CC-008", "a clock gate's enable latch is its statetable, not a latch line");
             description.clock_gate.push_back(gate);
         } else if (keyword == "clock") {
             while (!line.done())
@@ -294,6 +290,10 @@ Description parse_description(const std::string& text, const std::string& cell, 
             line.fail("CC-002", "unexpected words at the end of '" + line.joined() + "'");
     }
 
+    for (const auto& gate : description.clock_gate)
+        if (!description.latch.empty())
+            throw CharError("CC-008", cell + ": " + file + ":" + std::to_string(gate.line)
+                                          + ": a clock gate's enable latch is its statetable, not a latch line");
     if (description.kit_cell.empty())
         throw CharError("CC-011", cell + ": " + file + ": no kit line naming the nearest kit cell");
     if (description.functions.empty())

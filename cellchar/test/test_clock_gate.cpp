@@ -148,6 +148,8 @@ TEST_CASE("garbled clock_gate lines fail with their IDs and line numbers")
     fails("clock_gate latch_negedge clock CLK enable CLK output GCLK state IQ node EN", "CC-030");
     fails("clock_gate latch_negedge clock CLK enable GATE output Q state IQ node EN", "CC-024");
     fails("clock_gate latch_negedge clock GATE enable CLK output GCLK state IQ node EN", "CC-030");
+    fails("clock_gate latch_negedge clock CLK enable GATE output GCLK state IQ node EN\n"
+          "latch IQ IQ_N enable CLK data_in GATE", "CC-008");
 }
 
 TEST_CASE("a sleep state written as EN = 0 that the real cell holds at EN = 1 fails the state check", "[sleep]")
