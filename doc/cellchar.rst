@@ -36,8 +36,8 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
      - PIN EXPRESSION
      - an output and its Liberty function
    * - clock_gate
-     - TYPE clock PIN enable PIN output PIN state NAME node NODE
-     - an integrated clock gate of type ``latch_posedge`` or ``latch_negedge``, its clock, enable and output pins, the name of its statetable node and the netlist node that holds the enable
+     - TYPE clock PIN enable PIN [enable PIN...] output PIN state NAME node NODE
+     - an integrated clock gate, its clock, enable and output pins, the name of its statetable node and the netlist node that holds the enable; the type is ``latch_posedge`` or ``latch_negedge`` with one enable pin, ``generic_posedge`` or ``generic_negedge`` with two or more
    * - clock
      - PIN...
      - pins marked ``clock : true``
@@ -68,6 +68,12 @@ A clock gate's Liberty cell carries ``clock_gating_integrated_cell`` with the ty
 
     statetable ("CLK GATE", "IQ") {
         table : "H L : - : L, H H : - : H, L - : - : N";
+    }
+
+A gate with several enable pins stores their AND, and every enable pin carries ``clock_gate_enable_pin``. Its type must be a ``generic_`` one (CC-009). Yosys's ``clockgate -liberty`` pass maps any ``latch_`` cell as a one-enable gate and ties or leaves open its other inputs, while it leaves a ``generic_`` cell alone. For ifk_ll__dlclkrp_1 the table opens while CLK is low::
+
+    statetable ("CLK GATE RESET_B", "IQ") {
+        table : "L L - : - : L, L - L : - : L, L H H : - : H, H - - : - : N";
     }
 
 The kit cells that the comparison tables of doc/cells.rst set beside the library's have their own descriptions in benches/kit/CELL/CELL.char, in the kit's pin names and with the states of the ifk_ll cell they stand beside. ``make compare`` characterises them on the netlists that ``signoff extract`` writes from the kit's own .mag files, into build/compare/kit__CORNER.lib, with the cell areas read from the kit's LEF (``--lef`` takes a library LEF as well as a folder of cell LEFs).

@@ -120,6 +120,11 @@ const std::set<std::string> kSenses = {"positive_unate", "negative_unate", "non_
 
 }  // namespace
 
+bool ClockGate::negedge() const
+{
+    return type.size() > 8 && type.compare(type.size() - 8, 8, "_negedge") == 0;
+}
+
 bool is_supply(const std::string& port)
 {
     return port == "VPWR" || port == "VGND" || port == "VPB" || port == "VNB";
@@ -182,13 +187,18 @@ Description parse_description(const std::string& text, const std::string& cell, 
             ClockGate gate;
             gate.line = number;
             gate.type = line.word("clock-gating type");
-            if (gate.type != "latch_posedge" && gate.type != "latch_negedge")
-                line.fail("CC-009", "clock-gating type must be latch_posedge or latch_negedge, not '" + gate.type + "'");
-            std::map<std::string, std::string*> keys = {{"clock", &gate.clock},   {"enable", &gate.enable},
-                                                         {"output", &gate.output}, {"state", &gate.state},
-                                                         {"node", &gate.node}};
+            if (gate.type != "latch_posedge" && gate.type != "latch_negedge" && gate.type != "generic_posedge"
+                && gate.type != "generic_negedge")
+                line.fail("CC-009", "clock-gating type must be latch_posedge, latch_negedge, generic_posedge or "
+                                    "generic_negedge, not '" + gate.type + "'");
+            std::map<std::string, std::string*> keys = {{"clock", &gate.clock},   {"output", &gate.output},
+                                                         {"state", &gate.state}, {"node", &gate.node}};
             while (!line.done()) {
                 std::string key = line.word("clock-gate key");
+                if (key == "enable") {
+                    gate.enables.push_back(line.word("clock-gate value"));
+                    continue;
+                }
                 auto found = keys.find(key);
                 if (found == keys.end())
                     line.fail("CC-008", "unknown clock-gate key '" + key + "'");
@@ -199,6 +209,16 @@ Description parse_description(const std::string& text, const std::string& cell, 
             for (const auto& [key, value] : keys)
                 if (value->empty())
                     line.fail("CC-008", "clock_gate needs " + key);
+            if (gate.enables.empty())
+                line.fail("CC-008", "clock_gate needs enable");
+
+            // A latch_ type names a cell with one enable pin. Yosys's clockgate pass maps such a cell and ties
+            // or leaves open any other input, so a second enable needs a generic_ type, which it does not map.
+            bool generic = gate.type.rfind("generic_", 0) == 0;
+            if (!generic && gate.enables.size() != 1)
+                line.fail("CC-009", gate.type + " has one enable pin; two or more need generic_" + gate.type.substr(6));
+            if (generic && gate.enables.size() < 2)
+                line.fail("CC-009", gate.type + " is for two or more enable pins; one needs latch_" + gate.type.substr(8));
             if (!description.clock_gate.empty())
                 line.fail("CC-008", "a cell has one clock_gate line");
             description.clock_gate.push_back(gate);
@@ -375,8 +395,12 @@ void bind(Description& description, const std::vector<std::string>& ports)
         auto is_input = [&](const std::string& pin) {
             return std::find(description.inputs.begin(), description.inputs.end(), pin) != description.inputs.end();
         };
-        if (!is_input(gate.clock) || !is_input(gate.enable) || gate.clock == gate.enable)
-            fail_at(description, gate.line, "CC-030", "the clock and enable pins must be two inputs of the cell");
+        std::vector<std::string> pins = gate.enables;
+        pins.push_back(gate.clock);
+        for (const auto& pin : pins)
+            if (!is_input(pin) || std::count(pins.begin(), pins.end(), pin) != 1)
+                fail_at(description, gate.line, "CC-030",
+                        "the clock and enable pins must be distinct inputs of the cell, and " + pin + " is not");
         require_output(description, gate.output, gate.line);
         if (!description.is_clock(gate.clock))
             fail_at(description, gate.line, "CC-030", "the clock pin " + gate.clock + " needs a clock line");

@@ -77,15 +77,18 @@ struct HoldState {
 };
 
 // an integrated clock gate: its Liberty type and pins, the name of its statetable node, and the netlist
-// node that holds the enable, which every sleep state must hold at 0
+// node that holds the enable, which every sleep state must hold at 0. The latch stores the AND of the
+// enable pins.
 struct ClockGate {
-    std::string type;    // latch_posedge or latch_negedge
+    std::string type;    // latch_posedge or latch_negedge with one enable, generic_posedge or generic_negedge
     std::string clock;
-    std::string enable;
+    std::vector<std::string> enables;
     std::string output;
     std::string state;   // the statetable's internal node
     std::string node;    // the enable latch's output in the netlist
     int line = 0;
+
+    bool negedge() const;  // the latch is transparent while the clock is high
 };
 
 struct Description {

@@ -1,5 +1,6 @@
 #include "liberty_writer.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -171,7 +172,7 @@ void write_input(Writer& writer, const CellView& cell, const std::string& pin)
     for (const auto& gate : description.clock_gate) {
         if (gate.clock == pin)
             writer.attribute("clock_gate_clock_pin", "true");
-        if (gate.enable == pin)
+        if (std::find(gate.enables.begin(), gate.enables.end(), pin) != gate.enables.end())
             writer.attribute("clock_gate_enable_pin", "true");
     }
     auto figures = results.pins.find(pin);
@@ -296,6 +297,28 @@ void write_output(Writer& writer, const CellView& cell, const std::string& pin, 
 
 }  // namespace
 
+std::string statetable(const ClockGate& gate)
+{
+    const char* open = gate.negedge() ? "H" : "L";
+    const char* shut = gate.negedge() ? "L" : "H";
+    std::string table;
+    auto add = [&](const std::string& row) { table += (table.empty() ? "" : ", ") + row; };
+    for (std::size_t k = 0; k < gate.enables.size(); ++k) {
+        std::string row = open;
+        for (std::size_t j = 0; j < gate.enables.size(); ++j)
+            row += j == k ? " L" : " -";
+        add(row + " : - : L");
+    }
+    std::string enabled = open, held = shut;
+    for (std::size_t j = 0; j < gate.enables.size(); ++j) {
+        enabled += " H";
+        held += " -";
+    }
+    add(enabled + " : - : H");
+    add(held + " : - : N");
+    return table;
+}
+
 std::string write_liberty(const std::string& library, const Corner& corner, const std::vector<CellView>& cells)
 {
     if (cells.empty())
@@ -354,16 +377,17 @@ std::string write_liberty(const std::string& library, const Corner& corner, cons
                 write_input(writer, cell, port);
         }
 
-        // the enable latch of a clock gate, transparent while the clock is high for latch_negedge
+        // the enable latch of a clock gate
         for (const auto& gate : description.clock_gate) {
-            const char* open = gate.type == "latch_negedge" ? "H" : "L";
-            const char* shut = gate.type == "latch_negedge" ? "L" : "H";
             writer.open("pin (\"" + gate.state + "\")");
             writer.attribute("direction", "internal");
             writer.quoted("internal_node", gate.state);
             writer.close();
-            writer.open("statetable (\"" + gate.clock + " " + gate.enable + "\", \"" + gate.state + "\")");
-            writer.quoted("table", std::string(open) + " L : - : L, " + open + " H : - : H, " + shut + " - : - : N");
+            std::string inputs = gate.clock;
+            for (const auto& enable : gate.enables)
+                inputs += " " + enable;
+            writer.open("statetable (\"" + inputs + "\", \"" + gate.state + "\")");
+            writer.quoted("table", statetable(gate));
             writer.close();
         }
         writer.close();

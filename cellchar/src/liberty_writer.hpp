@@ -21,6 +21,10 @@ struct CellView {
 // one Liberty file for a corner, every cell in the order given
 std::string write_liberty(const std::string& library, const Corner& corner, const std::vector<CellView>& cells);
 
+// the table of a clock gate's enable latch, which stores the AND of its enable pins while the clock is at
+// the level that opens it, with the clock and the enables in that order as its inputs
+std::string statetable(const ClockGate& gate);
+
 // index values of the nearest kit cell's tables
 Grids kit_grids(const liberty::Group& library, const std::string& kit_cell, const std::string& file);
 

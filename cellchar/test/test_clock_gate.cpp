@@ -9,6 +9,7 @@
 #include "job.hpp"
 #include "leakage_check.hpp"
 #include "leakage_solve.hpp"
+#include "liberty_writer.hpp"
 #include "runner.hpp"
 #include "support.hpp"
 
@@ -183,4 +184,55 @@ TEST_CASE("the leakage check sets a clock gate's enable node to 0 and reads it b
     auto error = call_error([&] { cellchar::parse_leakage_log(enabled, 1, "folder"); });
     CHECK(error.id() == "CC-110");
     CHECK_THAT(error.what(), ContainsSubstring("x0.en settled at 1.79"));
+}
+
+TEST_CASE("a clock gate with two enabling pins stores their AND in its statetable, in the enables' order")
+{
+    const std::vector<std::string> ports = {"CLK", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "GCLK"};
+    auto read = [&](const std::string& gate) {
+        auto description = cellchar::parse_description("kit none\n" + gate + "\nfunction GCLK CLK&IQ\nclock CLK\n"
+                                                       "leakage CLK&!GATE : CLK=1 GATE=0 RESET_B=1 | EN=0\n",
+                                                       "gate", "gate.char");
+        cellchar::bind(description, ports);
+        return description.clock_gate.at(0);
+    };
+
+    auto posedge = read("clock_gate generic_posedge clock CLK enable GATE enable RESET_B output GCLK state IQ node EN");
+    CHECK(posedge.enables == std::vector<std::string>{"GATE", "RESET_B"});
+    CHECK_FALSE(posedge.negedge());
+    CHECK(cellchar::statetable(posedge) == "L L - : - : L, L - L : - : L, L H H : - : H, H - - : - : N");
+
+    auto swapped = read("clock_gate generic_posedge clock CLK enable RESET_B enable GATE output GCLK state IQ node EN");
+    CHECK(swapped.enables == std::vector<std::string>{"RESET_B", "GATE"});
+
+    auto negedge = read("clock_gate generic_negedge clock CLK enable GATE enable RESET_B output GCLK state IQ node EN");
+    CHECK(negedge.negedge());
+    CHECK(cellchar::statetable(negedge) == "H L - : - : L, H - L : - : L, H H H : - : H, L - - : - : N");
+
+    // one enable keeps the form of the committed latch_negedge cell
+    auto single = read("clock_gate latch_negedge clock CLK enable GATE output GCLK state IQ node EN");
+    CHECK(cellchar::statetable(single) == "H L : - : L, H H : - : H, L - : - : N");
+}
+
+TEST_CASE("a clock gate's enable pins must suit its type and be distinct inputs")
+{
+    const std::vector<std::string> ports = {"CLK", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "GCLK"};
+    auto fails = [&](const std::string& gate, const char* id) {
+        std::string text = "kit none\n" + gate + "\nfunction GCLK CLK&IQ\nclock CLK\n"
+                           "leakage CLK&!GATE : CLK=1 GATE=0 RESET_B=1 | EN=0\n";
+        auto error = call_error([&] {
+            auto description = cellchar::parse_description(text, "gate", "gate.char");
+            cellchar::bind(description, ports);
+        });
+        INFO(gate);
+        CHECK(error.id() == id);
+        CHECK_THAT(error.what(), ContainsSubstring("gate.char:2"));
+    };
+    fails("clock_gate latch_posedge clock CLK enable GATE enable RESET_B output GCLK state IQ node EN", "CC-009");
+    fails("clock_gate generic_posedge clock CLK enable GATE output GCLK state IQ node EN", "CC-009");
+    fails("clock_gate generic_posedge clock CLK output GCLK state IQ node EN", "CC-008");
+    fails("clock_gate generic_posedge clock CLK enable GATE enable GATE output GCLK state IQ node EN", "CC-030");
+    fails("clock_gate generic_posedge clock CLK enable GATE enable CLK output GCLK state IQ node EN", "CC-030");
+    fails("clock_gate generic_posedge clock CLK enable GATE enable RESET output GCLK state IQ node EN", "CC-030");
+    fails("clock_gate generic_posedge clock CLK enable GATE enable GCLK output GCLK state IQ node EN", "CC-030");
 }
