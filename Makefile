@@ -3,7 +3,7 @@ NPROC := $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := ifk_ll__dlrtp_1 ifk_ll__dlrtn_1 ifk_ll__dlclkn_1
+CELLS := ifk_ll__dlrtp_1 ifk_ll__dlrtn_1 ifk_ll__dlclkn_1 ifk_ll__dlclkrp_1
 
 CMAKE_BUILD := build/cmake
 CELLGEN := $(CMAKE_BUILD)/cellgen/cellgen
@@ -22,7 +22,7 @@ LIBS := $(CORNERS:%=build/lib/ifk_ll__%.lib)
 VERILOG := build/verilog/ifk_ll.v
 
 # kit cells characterised by the same method, for the comparison tables of doc/cells.rst
-KIT_CELLS := sky130_fd_sc_hd__dlclkp_1
+KIT_CELLS := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_1
 KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 COMPARE := build/compare
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)

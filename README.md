@@ -23,10 +23,11 @@ Every layout is generated from the cell's schematic by the project's own generat
 | ifk_ll__dlrtp_1 | D latch, transparent while GATE is high, active-low reset | D GATE RESET_B Q |
 | ifk_ll__dlrtn_1 | D latch, transparent while GATE_N is low, active-low reset | D GATE_N RESET_B Q |
 | ifk_ll__dlclkn_1 | integrated clock gate for negative-edge clocks, GCLK = CLK + !EN with EN latched while CLK is high | CLK GATE GCLK |
+| ifk_ll__dlclkrp_1 | integrated clock gate for positive-edge clocks with active-low clear, GCLK = CLK & EN with EN = GATE & RESET_B latched while CLK is low | CLK GATE RESET_B GCLK |
 
 Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/CELL/CELL.layout`), its Verilog function (`cells/CELL/CELL.v`) and its timing description (`cells/CELL/CELL.char`) under cells/. The LEF abstracts in lef/, the Liberty files in lib/ (lib/ifk_ll__tt_025C_1v80.lib and lib/ifk_ll__ss_100C_1v60.lib) and the library's Verilog with specify values (verilog/ifk_ll.v) are committed and must equal the ones that the build writes, Liberty figures within 1% or 0.5 ps. After a change to a cell, run `make lef-update lib-update` and commit lef/, lib/ and verilog/.
 
-The cells are placed and routed in a small block, ifk_ll_regbank (block/), a latch register bank of four 8-bit words behind the kit's clock gates and a shadow word behind ifk_ll__dlclkn_1, with kit cells for decode and the read multiplexer. OpenROAD-flow-scripts builds it on the sky130hd platform with the library's LEF, GDS and typical Liberty added, and signoff's routed check runs DRC and LVS on its final GDS. Its figures and the routing violations by iteration are in doc/block.rst.
+The cells are placed and routed in a small block, ifk_ll_regbank (block/), a latch register bank of four 8-bit words behind the kit's clock gates and a shadow word behind ifk_ll__dlclkn_1, a cleared word behind ifk_ll__dlclkrp_1, with kit cells for decode and the read multiplexer. OpenROAD-flow-scripts builds it on the sky130hd platform with the library's LEF, GDS and typical Liberty added, and signoff's routed check runs DRC and LVS on its final GDS. Its figures and the routing violations by iteration are in doc/block.rst.
 
 The cells' figures, with their size, timing and leakage against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, the generator is described in doc/cellgen.rst and the characteriser in doc/cellchar.rst.
 
