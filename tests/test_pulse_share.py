@@ -3,6 +3,7 @@ import io
 import os
 import re
 import shutil
+import subprocess
 import tempfile
 import tomllib
 import unittest
@@ -16,6 +17,7 @@ CONFIG = ROOT / "signoff" / "ifk_ll.toml"
 BENCH = "reset_mid_pulse"
 VDD = 1.8
 CLK_WIDTH = 2e-9
+TOLERANCE = 1e-12
 
 
 def load(name):
@@ -26,6 +28,7 @@ def load(name):
 
 
 pulse_share = load("pulse_share")
+pulse_crossings = load("pulse_crossings")
 
 
 def row(figure):
@@ -210,6 +213,45 @@ class Failures(Case):
         status, out, err = run(self.log, vdd="1v8")
         self.assertEqual((status, out), (1, ""))
         self.assertIn("supply '1v8' is not a voltage", err)
+
+
+class CrossCheck(unittest.TestCase):
+    """The bench at tt on the schematic, its measures against crossings found from its raw vectors."""
+
+    @classmethod
+    def setUpClass(cls):
+        command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), BENCH, "--schematic", "--corner", "tt_025C_1v80"]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        cls.output = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise AssertionError(f"{' '.join(command)} exited {result.returncode}:\n{cls.output}")
+        found = re.search(r"runs in (\S+)", cls.output)
+        if not found:
+            raise AssertionError(f"no run folder in the output of {' '.join(command)}:\n{cls.output}")
+        cls.folder = ROOT / found.group(1) / BENCH / "tt_025C_1v80"
+        cls.measures = pulse_share.read_measures(cls.folder / "run.log", pulse_share.needed())
+        cls.pulses = pulse_crossings.pulses(cls.folder / pulse_crossings.WAVES, VDD)
+
+    def test_pulse_sequence(self):
+        asserted = [row["asserted"] for row in self.pulses]
+        gated = [row["gclk_width"] is None for row in self.pulses]
+        self.assertEqual(asserted, [False, True, False, True, False, True, False, False])
+        self.assertEqual(gated, [False, False, True, False, True, False, True, False])
+
+    def test_widths_agree_within_a_picosecond(self):
+        asserted = [row for row in self.pulses if row["asserted"]]
+        named = dict(zip(pulse_share.ASSERTED, asserted))
+        named[pulse_share.RESUMED] = self.pulses[-1]
+        for pulse, crossing in named.items():
+            for signal in ("clk", "gclk"):
+                with self.subTest(pulse=pulse, signal=signal):
+                    measured = self.measures[f"{signal}_width_{pulse}"]
+                    self.assertLessEqual(abs(measured - crossing[f"{signal}_width"]), TOLERANCE)
+
+    def test_printed_share_agrees_with_the_crossings(self):
+        share = float(re.search(r"row reset_mid_pulse_share, [^:]*: (\S+)", self.output).group(1))
+        least = min(row["gclk_width"] / row["clk_width"] for row in self.pulses if row["asserted"])
+        self.assertLessEqual(abs(share - least), TOLERANCE / CLK_WIDTH)
 
 
 if __name__ == "__main__":
