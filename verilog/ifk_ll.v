@@ -125,3 +125,44 @@ module ifk_ll__dlclkn_1 (
     endspecify
 
 endmodule
+
+module ifk_ll__dlclkrp_1 (
+    GCLK,
+    CLK,
+    GATE,
+    RESET_B,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+);
+
+    output GCLK;
+    input  CLK;
+    input  GATE;
+    input  RESET_B;
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+
+    reg enable;
+
+    always @* begin
+        if (!CLK)
+            enable = GATE & RESET_B;
+    end
+
+    assign GCLK = CLK & enable;
+
+    specify
+        (CLK => GCLK) = (0.1891, 0.2058);
+        $setuphold(posedge CLK, posedge GATE, 0.3520, -0.1440);
+        $setuphold(posedge CLK, negedge GATE, 0.3840, -0.3200);
+        $setuphold(posedge CLK, posedge RESET_B, 0.3520, -0.1520);
+        $setuphold(posedge CLK, negedge RESET_B, 0.4160, -0.3680);
+        $width(posedge CLK, 0.1000);
+        $width(negedge CLK, 0.4200);
+    endspecify
+
+endmodule
