@@ -4,6 +4,11 @@
 // The shadow word's gate takes shadow_we at the falling edge of clk, so wdata
 // is written while clk is low after that edge and must be steady at the rising
 // edge that closes the word. shadow_q is the shadow word.
+// The cleared word's gate takes clear_we and rst_n at the rising edge of clk,
+// so a release of rst_n opens the word from the next rising edge and never
+// within a high phase. wdata is written while clk is high after the opening
+// edge and must be steady at the falling edge that closes the word. clear_q is
+// the cleared word.
 module ifk_ll_regbank (
     input  wire       clk,
     input  wire       rst_n,
@@ -12,8 +17,10 @@ module ifk_ll_regbank (
     input  wire [7:0] wdata,
     input  wire [1:0] raddr,
     input  wire       shadow_we,
+    input  wire       clear_we,
     output wire [7:0] rdata,
-    output wire [7:0] shadow_q
+    output wire [7:0] shadow_q,
+    output wire [7:0] clear_q
 );
 
     wire [3:0] enable;
@@ -87,6 +94,27 @@ module ifk_ll_regbank (
                 .GATE_N(shadow_gclk),
                 .RESET_B(rst_n),
                 .Q(shadow_q[b])
+            );
+        end
+    endgenerate
+
+    // cleared word, latches transparent while the gated clock is high
+    wire clear_gclk;
+
+    ifk_ll__dlclkrp_1 clear_gate (
+        .CLK(clk),
+        .GATE(clear_we),
+        .RESET_B(rst_n),
+        .GCLK(clear_gclk)
+    );
+
+    generate
+        for (b = 0; b < 8; b = b + 1) begin : clear_word
+            ifk_ll__dlrtp_1 latch (
+                .D(wdata[b]),
+                .GATE(clear_gclk),
+                .RESET_B(rst_n),
+                .Q(clear_q[b])
             );
         end
     endgenerate
