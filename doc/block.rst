@@ -1,7 +1,7 @@
 ifk_ll_regbank
 ==============
 
-ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow word, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1. Each of the four words is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. The shadow word is eight more ifk_ll__dlrtn_1 behind the library's negative-edge clock gate, ifk_ll__dlclkn_1. Its gated clock idles high and drives GATE_N directly, without an inverter. ifk_ll__dlrtp_1 is therefore placed 16 times, ifk_ll__dlrtn_1 24 times and ifk_ll__dlclkn_1 once. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock, the shadow word's included. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands.
+ifk_ll_regbank is a latch register bank of four 8-bit words, an 8-bit shadow word and an 8-bit cleared word, placed and routed on the sky130hd platform so that the library's cells meet a real router, kit cells on both sides, the platform's tap cells and both row flips. Words 0 and 1 are built of ifk_ll__dlrtp_1 and words 2 and 3 of ifk_ll__dlrtn_1. Each of the four words is clocked through its own kit clock gate (sky130_fd_sc_hd__dlclkp_1), whose gated clock idles low. The negative words take it through a sky130_fd_sc_hd__clkinv_1, so GATE_N stays high while the word is idle. The shadow word is eight more ifk_ll__dlrtn_1 behind the library's negative-edge clock gate, ifk_ll__dlclkn_1. Its gated clock idles high and drives GATE_N directly, without an inverter. The cleared word is eight more ifk_ll__dlrtp_1 behind the library's clock gate with a clear, ifk_ll__dlclkrp_1, whose RESET_B is driven by rst_n. ifk_ll__dlrtp_1 is therefore placed 24 times, ifk_ll__dlrtn_1 24 times, and ifk_ll__dlclkn_1 and ifk_ll__dlclkrp_1 once each. Yosys maps the write decode and the read multiplexer to kit cells, and rst_n clears every latch without a clock, including those of the shadow and cleared words. The RTL, block/ifk_ll_regbank.v, is plain Verilog rather than generated from the cell list, and it takes each later cell of the library as it lands.
 
 .. list-table::
    :header-rows: 1
@@ -11,10 +11,10 @@ ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow 
      - Function
    * - clk
      - input
-     - clock of the four word gates and the shadow gate
+     - clock of the four word gates, the shadow gate and the cleared word's gate
    * - rst_n
      - input
-     - clears every word while low, without a clock
+     - clears every word while low, without a clock, and closes the cleared word's gate
    * - we
      - input
      - write enable
@@ -30,14 +30,24 @@ ifk_ll_regbank is a latch register bank of four 8-bit words and an 8-bit shadow 
    * - shadow_we
      - input
      - write enable of the shadow word
+   * - clear_we
+     - input
+     - write enable of the cleared word
    * - rdata[7:0]
      - output
      - the word at raddr
    * - shadow_q[7:0]
      - output
      - the shadow word
+   * - clear_q[7:0]
+     - output
+     - the cleared word
 
-A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. The shadow word's clock gate takes shadow_we at the falling edge of clk instead. wdata is then written to the shadow word while clk stays low and must be steady at the next rising edge, which closes it. shadow_q shows the shadow word at all times, including while it is open. block/constraint.sdc sets a 5 ns clock with input and output delays of 20% of the period on every port, at the platform's typical corner. Because these delays are taken from the rising edge, shadow_we has half a period less its input delay (1.5 ns) to reach the shadow gate.
+A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. The shadow word's clock gate takes shadow_we at the falling edge of clk instead. wdata is then written to the shadow word while clk stays low and must be steady at the next rising edge, which closes it. shadow_q shows the shadow word at all times, including while it is open.
+
+The cleared word's clock gate takes clear_we at the rising edge of clk, as the four word gates take we, and wdata is written while clk stays high. Its enable latch stores clear_we and rst_n together, so rst_n is timed like clear_we, with setup and hold against the rising edge of clk. A low rst_n clears the gate's enable while clk is low and never shortens a gated clock pulse already running. The latches themselves are cleared at once, without a clock. After rst_n is released, the word is written again from the next rising edge of clk, never within the high phase in which the release arrives. clear_q shows the cleared word at all times.
+
+block/constraint.sdc sets a 5 ns clock with input and output delays of 20% of the period on every port, at the platform's typical corner. Because these delays are taken from the rising edge, shadow_we has half a period less its input delay (1.5 ns) to reach the shadow gate, while clear_we and rst_n have the whole period less their input delay (4 ns) to reach the cleared word's gate.
 
 Flow
 ----
@@ -48,12 +58,14 @@ The flow stops after the final GDS, because its own ``make lvs`` fails as instal
 
 After the flow, block/cell_boxes.tcl writes the placed box of every ifk_ll instance from the final database, and block/route_report.py reads the detailed router's log and its report of each iteration into build/block/route_report.txt. A marker touches a library cell when its sources name the instance or its box meets the cell's box, edges included. The router writes no report after iteration 0, so that iteration's count has no such split. The report fails when the log and a report disagree on a count, when a report or the log cannot be read, and when violations remain after the last iteration. Both scripts have unit tests under ctest (tests/test_route_report.py, on cases of their own and on the logs of one flow run kept in tests/fixtures/block, and tests/block_boxes.sh).
 
-``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low and rewrites one word. It then writes the shadow word with shadow_we high across a falling edge and wdata held to the next rising edge, and checks that the shadow word holds across a falling edge with shadow_we low while wdata changes. Both clears also check the shadow word, 24 checks in all.
+``make test-block`` runs block/ifk_ll_regbank_tb.v in Icarus Verilog on the RTL and on the routed netlist (6_final.v), with the cells' functional models (build/verilog/ifk_ll.v and the kit's). It clears the bank, writes each word, reads every word back, holds them through cycles with we low and rewrites one word. It then writes the shadow word with shadow_we high across a falling edge and wdata held to the next rising edge, and checks that the shadow word holds across a falling edge with shadow_we low while wdata changes. The cleared word is written with clear_we high across a rising edge and checked to hold through two cycles with clear_we low.
+
+The second clear is asserted with clear_we high, within the cleared word's gated clock pulse. Every word then reads 0, and the cleared word stays 0 through two more cycles while wdata changes. The latches' own RESET_B holds them at 0 there, so it is the release that tests the gate's clear. rst_n is released 1 ns after a rising edge of clk, with clear_we still high and new data on wdata. The cleared word must read 0 for the rest of that cycle and take the data written in the next one. With a model of the gate that ignores RESET_B, the word opens as soon as rst_n rises and these checks fail. Both clears check the shadow and cleared words, 36 checks in all.
 
 Results
 -------
 
-The figures below come from the clean-clone CI run of commit 96412c8 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``), the first with the shadow word.
+The figures below come from ``taskset -c 4-7 make NPROC=4 block`` on this machine at commit 32ff744, the first run with the cleared word, and from OpenROAD and OpenSTA reading that run's final database. The library's views for that run were copied from a build of 5ddfe98 with ifk_ll__dlclkrp_1 added to ``CELLS``. The signoff figures are from the clean-clone CI run of commit 96412c8 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``), the first with the shadow word, because signoff's routed check has not yet been run on the block with the cleared word.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +75,19 @@ The figures below come from the clean-clone CI run of commit 96412c8 (``bash .ci
      - Instances
    * - library latches
      - ifk_ll__dlrtp_1, ifk_ll__dlrtn_1
-     - 16, 24
-   * - library clock gate
-     - ifk_ll__dlclkn_1
-     - 1
+     - 24, 24
+   * - library clock gates
+     - ifk_ll__dlclkn_1, ifk_ll__dlclkrp_1
+     - 1, 1
    * - word clock gates
      - sky130_fd_sc_hd__dlclkp_1
      - 4
    * - clock inverters of words 2 and 3, cloned by clock-tree synthesis
-     - sky130_fd_sc_hd__clkinv_1, clkinv_2
-     - 16, 1
-   * - clock tree
-     - sky130_fd_sc_hd__clkbuf_4
-     - 18
+     - sky130_fd_sc_hd__clkinv_1
+     - 16
+   * - clock tree and its load cell
+     - sky130_fd_sc_hd__clkbuf_4, bufinv_8
+     - 21, 1
    * - read multiplexer
      - sky130_fd_sc_hd__mux4_2
      - 8
@@ -83,33 +95,71 @@ The figures below come from the clean-clone CI run of commit 96412c8 (``bash .ci
      - sky130_fd_sc_hd__and3_1, and3b_1, nor3b_1
      - 4
    * - port buffers
-     - sky130_fd_sc_hd__clkdlybuf4s25_1
-     - 31
+     - sky130_fd_sc_hd__clkdlybuf4s25_1, dlymetal6s2s_1, dlymetal6s4s_1
+     - 35, 4, 1
    * - rst_n buffer
      - sky130_fd_sc_hd__buf_4
      - 1
    * - taps
      - sky130_fd_sc_hd__tapvpwrvgnd_1
-     - 28
+     - 31
    * - fill
      - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 170
+     - 192
    * - all
      -
-     - 322
+     - 368
 
-Both latches are placed in both row flips (ifk_ll__dlrtp_1 8 times N and 8 times FS, ifk_ll__dlrtn_1 9 times N and 15 times FS), and the clock gate once, N. The die is 52.615 um square and the core 2318.5 um2. The placed cells other than fill cover 1554 um2, 67% of the core, as the flow's final report gives it. signoff counts 322 instances in the routed block (``routed_instances``), matches 1489 devices in LVS and finds no violation in Magic's or KLayout's DRC. The flow's final report gives a least clock period of 3.58 ns against the 5 ns clock, with no negative slack, and global routing found no antenna violation. signoff's routed check does not judge timing, antennas or density.
+The placer inserts all 40 port buffers as clkdlybuf4s25_1, and setup repair after global routing resizes five of the shadow_q buffers to dlymetal6s2s_1 and dlymetal6s4s_1. Both latches are placed in both row flips (ifk_ll__dlrtp_1 15 times N and 9 times FS, ifk_ll__dlrtn_1 12 times N and 12 times FS), ifk_ll__dlclkn_1 once N and ifk_ll__dlclkrp_1 once FS. The die is 56.395 um square and the core 53.82 by 51.68 um (2781.4 um2). The placed cells other than fill cover 1854 um2, 67% of the core, as the flow's final report gives it. The same report gives a least clock period of 3.59 ns against the 5 ns clock, with no negative slack, and global routing found no antenna violation. ``make test-block`` passes all 36 checks on the RTL and on the routed netlist.
 
-OpenSTA takes ifk_ll__dlclkn_1 as a falling clock-gating check, from its Liberty cell's ``clock_gating_integrated_cell``. Read with the typical Liberty files and the flow's final constraints on that run's 6_final.odb, with parasitics estimated from global routing, shadow_we reaches the gate with 1.04 ns of setup slack (0.49 ns of Liberty setup before the falling edge at 2.79 ns) and 3.64 ns of hold slack.
+On the block of 96412c8, signoff counted 322 instances in the routed block (``routed_instances``), matched 1489 devices in LVS and found no violation in Magic's or KLayout's DRC. signoff's routed check does not judge timing, antennas or density.
+
+OpenSTA takes both library clock gates as clock-gating checks, from their Liberty cells' ``clock_gating_integrated_cell``. ifk_ll__dlclkn_1 is checked against the falling edge of clk and ifk_ll__dlclkrp_1 against the rising edge, on GATE and on RESET_B alike. The margins are the Liberty setup and hold times of each enable pin (``setup_rising`` and ``hold_rising`` on both pins of ifk_ll__dlclkrp_1), which OpenSTA reports as library setup and hold time. The slacks below were read with the typical Liberty files, the flow's final constraints and its extracted parasitics (6_final.spef) on the 6_final.odb of 32ff744. The Liberty times are those at the slews of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Driven by
+     - Clock edge at the pin (ns)
+     - Liberty setup (ns)
+     - Setup slack (ns)
+     - Liberty hold (ns)
+     - Hold slack (ns)
+   * - shadow_gate/GATE
+     - shadow_we
+     - 2.79, falling
+     - 0.49
+     - 1.04
+     - -0.16
+     - 3.64
+   * - clear_gate/GATE
+     - clear_we
+     - 0.28, rising
+     - 0.41
+     - 3.62
+     - -0.15
+     - 1.13
+   * - clear_gate/RESET_B
+     - rst_n, through the buf_4
+     - 0.28, rising
+     - 0.49
+     - 3.32
+     - -0.21
+     - 1.48
+
+rst_n also releases the cleared word's latches, which OpenSTA times as recovery and removal against the falling edge of their gated clock, with 1.37 ns of recovery slack and 3.57 ns of removal slack at the worst latch.
 
 One kit cell is kept out of the block. In the first run with the shadow word, hold repair placed a sky130_fd_sc_hd__clkdlybuf4s15_1, and Magic's full DRC in signoff's routed check reported licon.8a at two of its poly contacts, where 0.07 um of poly lies beside the licon. The same cell alone, flattened in either flip, gave no such report, so the cause was not found. block/config.mk adds the cell to ``DONT_USE_CELLS``, and the flow buffers the ports with clkdlybuf4s25_1 instead.
 
-The detailed router's violations by iteration, and those that touch a library cell, are below for the block of 96412c8 and for the four-word block of 13bf6f7, whose cells were drawn before cellgen's npc rule moved their poly contacts, and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the four-word RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
+The detailed router's violations by iteration, and those that touch a library cell, are below for the block of 32ff744 with the cleared word, for the block of 96412c8 and for the four-word block of 13bf6f7, whose cells were drawn before cellgen's npc rule moved their poly contacts, and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the four-word RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Iteration
+     - 32ff744, violations
+     - 32ff744, touching a library cell
      - 96412c8, violations
      - 96412c8, touching a library cell
      - 13bf6f7, violations
@@ -117,6 +167,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 2495458, violations
      - kit latches, violations
    * - 0
+     - 107
+     - no report
      - 51
      - no report
      - 18
@@ -124,6 +176,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 125
      - 5
    * - 1
+     - 64
+     - 56
      - 44
      - 32
      - 19
@@ -131,6 +185,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 89
      - 2
    * - 2
+     - 64
+     - 57
      - 48
      - 47
      - 12
@@ -138,6 +194,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 84
      - 0
    * - 3
+     - 0
+     - 0
      - 2
      - 2
      - 0
@@ -145,6 +203,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 84
      -
    * - 4
+     -
+     -
      - 2
      - 2
      -
@@ -152,6 +212,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 43
      -
    * - 5
+     -
+     -
      - 0
      - 0
      -
@@ -163,8 +225,12 @@ The detailed router's violations by iteration, and those that touch a library ce
      -
      -
      -
+     -
+     -
      - 41
      -
+
+The block of 32ff744 has 50 library cells and routes to zero in three iterations, although iteration 0 leaves 107 violations against 51 at 96412c8. Of the 64 markers after iteration 1, 31 name net42, the buf_4 output that carries rst_n to the RESET_B of all 48 latches and of ifk_ll__dlclkrp_1, and 6 are met1 spacing and short markers between net42 and the met1 that ifk_ll__dlclkrp_1 keeps near its RESET_B pin. After iteration 2, 36 of the 64 name net42 and none names ifk_ll__dlclkrp_1.
 
 The block of 96412c8 has 41 library cells against 32 and routes to zero in five iterations against three, and nearly every marker of iterations 1 to 4 touches a library cell. Of the 48 markers after iteration 2, 23 name net33, the buf_4 output that carries rst_n to the RESET_B of all 40 latches, together with a latch or a gated clock net.
 
