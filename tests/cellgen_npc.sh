@@ -47,12 +47,13 @@ fi
 # a missing GDS must fail
 if [ -z "$(npc_space missing "$scratch/absent.gds")" ]; then report missing pass; else report missing fail "gave a count"; fi
 
-# the committed layout file of ifk_ll__dlclkrp_1 leaves RESET_B's side free and draws clean npc
-if draw any "$cases/clock_gate_clear.spice" "$cases/clock_gate_clear_any.layout"; then
-    count=$(npc_space any "$scratch/any.gds")
-    if [ "$count" = 0 ]; then report clock_gate_clear_any pass; else report clock_gate_clear_any fail "npc.2 errors: '$count'"; fi
+# the committed cell, whose layout file leaves CLK's side free, draws clean npc
+cell=cells/ifk_ll__dlclkrp_1/ifk_ll__dlclkrp_1
+if draw committed "$cell.spice" "$cell.layout"; then
+    count=$(npc_space committed "$scratch/committed.gds")
+    if [ "$count" = 0 ]; then report committed pass; else report committed fail "npc.2 errors: '$count'"; fi
 else
-    report clock_gate_clear_any fail "not drawn"
+    report committed fail "not drawn"
 fi
 
 # Listed miss (plan:cellgen-npc-notch): with RESET_B on the left, Magic bridges

@@ -156,12 +156,12 @@ module ifk_ll__dlclkrp_1 (
     assign GCLK = CLK & enable;
 
     specify
-        (CLK => GCLK) = (0.1891, 0.2058);
-        $setuphold(posedge CLK, posedge GATE, 0.3520, -0.1440);
-        $setuphold(posedge CLK, negedge GATE, 0.3840, -0.3200);
-        $setuphold(posedge CLK, posedge RESET_B, 0.3520, -0.1520);
+        (CLK => GCLK) = (0.1779, 0.1919);
+        $setuphold(posedge CLK, posedge GATE, 0.3520, -0.1600);
+        $setuphold(posedge CLK, negedge GATE, 0.3840, -0.3360);
+        $setuphold(posedge CLK, posedge RESET_B, 0.3520, -0.1680);
         $setuphold(posedge CLK, negedge RESET_B, 0.4160, -0.3680);
-        $width(posedge CLK, 0.1000);
+        $width(posedge CLK, 0.0920);
         $width(negedge CLK, 0.4200);
     endspecify
 
