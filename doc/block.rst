@@ -65,7 +65,7 @@ The second clear is asserted with clear_we high, within the cleared word's gated
 Results
 -------
 
-The figures below come from ``taskset -c 4-7 make NPROC=4 block`` on this machine at commit 32ff744, the first run with the cleared word, and from OpenROAD and OpenSTA reading that run's final database. The library's views for that run were copied from a build of 5ddfe98 with ifk_ll__dlclkrp_1 added to ``CELLS``. The signoff figures are from the clean-clone CI run of commit 96412c8 (``bash .ci/run`` with an empty HOME, held to 2 cores with ``taskset -c 0,1``), the first with the shadow word, because signoff's routed check has not yet been run on the block with the cleared word.
+The figures below come from ``make block`` on 8 cores of this machine at commit 8469c82, with the cells' views built at that commit, from OpenROAD and OpenSTA reading that run's final database, and from ``signoff run`` on that block.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ The figures below come from ``taskset -c 4-7 make NPROC=4 block`` on this machin
      - sky130_fd_sc_hd__and3_1, and3b_1, nor3b_1
      - 4
    * - port buffers
-     - sky130_fd_sc_hd__clkdlybuf4s25_1, dlymetal6s2s_1, dlymetal6s4s_1
-     - 35, 4, 1
+     - sky130_fd_sc_hd__clkdlybuf4s25_1, dlymetal6s2s_1
+     - 36, 4
    * - rst_n buffer
      - sky130_fd_sc_hd__buf_4
      - 1
@@ -105,16 +105,16 @@ The figures below come from ``taskset -c 4-7 make NPROC=4 block`` on this machin
      - 31
    * - fill
      - sky130_fd_sc_hd__fill_1, fill_2, fill_4, fill_8
-     - 192
+     - 199
    * - all
      -
-     - 368
+     - 375
 
-The placer inserts all 40 port buffers as clkdlybuf4s25_1, and setup repair after global routing resizes five of the shadow_q buffers to dlymetal6s2s_1 and dlymetal6s4s_1. Both latches are placed in both row flips (ifk_ll__dlrtp_1 15 times N and 9 times FS, ifk_ll__dlrtn_1 12 times N and 12 times FS), ifk_ll__dlclkn_1 once N and ifk_ll__dlclkrp_1 once FS. The die is 56.395 um square and the core 53.82 by 51.68 um (2781.4 um2). The placed cells other than fill cover 1854 um2, 67% of the core, as the flow's final report gives it. The same report gives a least clock period of 3.59 ns against the 5 ns clock, with no negative slack, and global routing found no antenna violation. ``make test-block`` passes all 36 checks on the RTL and on the routed netlist.
+The placer inserts all 40 port buffers as clkdlybuf4s25_1, and setup repair after global routing resizes four of the shadow_q buffers to dlymetal6s2s_1. Both latches are placed in both row flips (ifk_ll__dlrtp_1 12 times N and 12 times FS, ifk_ll__dlrtn_1 9 times N and 15 times FS), ifk_ll__dlclkn_1 once N and ifk_ll__dlclkrp_1 once FS. The die is 56.395 um square and the core 53.82 by 51.68 um (2781.4 um2). The placed cells other than fill cover 1852 um2, 67% of the core, as the flow's final report gives it. The same report gives a least clock period of 3.59 ns against the 5 ns clock, with no negative slack, and global routing found no antenna violation. ``make test-block`` passes all 36 checks on the RTL and on the routed netlist.
 
-On the block of 96412c8, signoff counted 322 instances in the routed block (``routed_instances``), matched 1489 devices in LVS and found no violation in Magic's or KLayout's DRC. signoff's routed check does not judge timing, antennas or density.
+signoff counted 375 instances in the routed block (``routed_instances``), matched 1774 devices in LVS and found no violation in Magic's or KLayout's DRC. signoff's routed check does not judge timing, antennas or density.
 
-OpenSTA takes both library clock gates as clock-gating checks, from their Liberty cells' ``clock_gating_integrated_cell``. ifk_ll__dlclkn_1 is checked against the falling edge of clk and ifk_ll__dlclkrp_1 against the rising edge, on GATE and on RESET_B alike. The margins are the Liberty setup and hold times of each enable pin (``setup_rising`` and ``hold_rising`` on both pins of ifk_ll__dlclkrp_1), which OpenSTA reports as library setup and hold time. The slacks below were read with the typical Liberty files, the flow's final constraints and its extracted parasitics (6_final.spef) on the 6_final.odb of 32ff744. The Liberty times are those at the slews of that run.
+OpenSTA takes both library clock gates as clock-gating checks, from their Liberty cells' ``clock_gating_integrated_cell``. ifk_ll__dlclkn_1 is checked against the falling edge of clk and ifk_ll__dlclkrp_1 against the rising edge, on GATE and on RESET_B alike. The margins are the Liberty setup and hold times of each enable pin (``setup_rising`` and ``hold_rising`` on both pins of ifk_ll__dlclkrp_1), which OpenSTA reports as library setup and hold time. The slacks below were read with the typical Liberty files, the flow's final constraints and its extracted parasitics (6_final.spef) on that run's 6_final.odb. The Liberty times are those at the slews of that run.
 
 .. list-table::
    :header-rows: 1
@@ -128,38 +128,38 @@ OpenSTA takes both library clock gates as clock-gating checks, from their Libert
      - Hold slack (ns)
    * - shadow_gate/GATE
      - shadow_we
-     - 2.79, falling
+     - 2.78, falling
      - 0.49
-     - 1.04
+     - 1.03
      - -0.16
-     - 3.64
+     - 3.65
    * - clear_gate/GATE
      - clear_we
      - 0.28, rising
-     - 0.41
-     - 3.62
-     - -0.15
-     - 1.13
+     - 0.43
+     - 3.58
+     - -0.18
+     - 1.17
    * - clear_gate/RESET_B
      - rst_n, through the buf_4
      - 0.28, rising
-     - 0.49
-     - 3.32
-     - -0.21
-     - 1.48
+     - 0.43
+     - 3.30
+     - -0.24
+     - 1.51
 
-rst_n also releases the cleared word's latches, which OpenSTA times as recovery and removal against the falling edge of their gated clock, with 1.37 ns of recovery slack and 3.57 ns of removal slack at the worst latch.
+rst_n also releases the cleared word's latches, which OpenSTA times as recovery and removal against the falling edge of their gated clock, with 1.36 ns of recovery slack and 3.56 ns of removal slack at the worst latch.
 
 One kit cell is kept out of the block. In the first run with the shadow word, hold repair placed a sky130_fd_sc_hd__clkdlybuf4s15_1, and Magic's full DRC in signoff's routed check reported licon.8a at two of its poly contacts, where 0.07 um of poly lies beside the licon. The same cell alone, flattened in either flip, gave no such report, so the cause was not found. block/config.mk adds the cell to ``DONT_USE_CELLS``, and the flow buffers the ports with clkdlybuf4s25_1 instead.
 
-The detailed router's violations by iteration, and those that touch a library cell, are below for the block of 32ff744 with the cleared word, for the block of 96412c8 and for the four-word block of 13bf6f7, whose cells were drawn before cellgen's npc rule moved their poly contacts, and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the four-word RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
+The detailed router's violations by iteration, and those that touch a library cell, are below for the block of 8469c82 with the cleared word, for the block of 96412c8 and for the four-word block of 13bf6f7, whose cells were drawn before cellgen's npc rule moved their poly contacts, and at 2495458. At 2495458 the cells' own met1 was 0.17 um wide, and the run, on 8 cores of this machine with the flow's report every fifth iteration, was stopped during its eighth iteration. Of the 41 markers in its report after iteration 5, 32 name an ifk_ll__dlrtp_1 instance as a source, and none names an ifk_ll__dlrtn_1 instance or a kit cell, as finding B1 of the design review foresaw. The other nine name only nets, and no database of that run was kept to place them. For comparison, the four-word RTL with sky130_fd_sc_hd__dlrtp_1 and dlrtn_1 in place of the library's latches was run once through the same flow settings on 4 cores of this machine, from a scratch folder outside the repository. It reached zero after iteration 2, on a core of 1981.9 um2 at 63% utilisation and a least clock period of 3.83 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Iteration
-     - 32ff744, violations
-     - 32ff744, touching a library cell
+     - 8469c82, violations
+     - 8469c82, touching a library cell
      - 96412c8, violations
      - 96412c8, touching a library cell
      - 13bf6f7, violations
@@ -167,7 +167,7 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 2495458, violations
      - kit latches, violations
    * - 0
-     - 107
+     - 143
      - no report
      - 51
      - no report
@@ -176,8 +176,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 125
      - 5
    * - 1
-     - 64
-     - 56
+     - 39
+     - 34
      - 44
      - 32
      - 19
@@ -185,8 +185,8 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 89
      - 2
    * - 2
-     - 64
-     - 57
+     - 25
+     - 23
      - 48
      - 47
      - 12
@@ -230,7 +230,7 @@ The detailed router's violations by iteration, and those that touch a library ce
      - 41
      -
 
-The block of 32ff744 has 50 library cells and routes to zero in three iterations, although iteration 0 leaves 107 violations against 51 at 96412c8. Of the 64 markers after iteration 1, 31 name net42, the buf_4 output that carries rst_n to the RESET_B of all 48 latches and of ifk_ll__dlclkrp_1, and 6 are met1 spacing and short markers between net42 and the met1 that ifk_ll__dlclkrp_1 keeps near its RESET_B pin. After iteration 2, 36 of the 64 name net42 and none names ifk_ll__dlclkrp_1.
+The block of 8469c82 has 50 library cells and routes to zero in three iterations, although iteration 0 leaves 143 violations against 51 at 96412c8. Of the 39 markers after iteration 1, 19 name net43, the buf_4 output that carries rst_n to the RESET_B of all 48 latches and of ifk_ll__dlclkrp_1, and 15 of the 25 after iteration 2 name it. No marker of either iteration names ifk_ll__dlclkrp_1 as a source. A first run, with the cell's views from an earlier drawing that held RESET_B's pin to the left, also routed to zero in three iterations, from 107, 64 and 64 violations.
 
 The block of 96412c8 has 41 library cells against 32 and routes to zero in five iterations against three, and nearly every marker of iterations 1 to 4 touches a library cell. Of the 48 markers after iteration 2, 23 name net33, the buf_4 output that carries rst_n to the RESET_B of all 40 latches, together with a latch or a gated clock net.
 
@@ -249,6 +249,8 @@ The met1 that each cell keeps between its rails is an obstruction to the block's
      - 1.792
    * - ifk_ll__dlclkn_1
      - 3.245
+   * - ifk_ll__dlclkrp_1
+     - 3.604
    * - sky130_fd_sc_hd__dlrtp_1
      - 0.59
 

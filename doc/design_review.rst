@@ -28,7 +28,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - At ss_100C_1v60, RESET_B asserted 0.3 ns after CLK rises would clear EN asynchronously, cut GCLK to a runt pulse and half-write the latches of the cleared word. No Liberty check covers that assertion.
      - RESET_B gates the data of the enable latch. It clears EN at once while CLK is low and never shortens a running pulse, and it is timed like GATE.
-     - ifk_ll__dlclkrp_1 stores GATE & RESET_B in a latch transparent while CLK is low, and its Liberty keeps setup and hold on both pins against CLK rising. The bench benches/dlclkrp_reset_mid_pulse.sp asserts RESET_B 0.3 ns after CLK rises, in the middle of the pulse and 0.3 ns before CLK falls, at both corners in every CI run, and the ``[[spec]]`` rows reset_mid_pulse_share (each such GCLK pulse at least 90% as wide as CLK's) and reset_mid_pulse_gated (the next cycle within 10% of ground) hold it. The fault tests/faults/async_clear.patch clears EN asynchronously and fails the first row. The post script has its own tests, and one run's widths are compared with the crossings of its raw vectors by a second script (tests/test_pulse_share.py).
+     - ifk_ll__dlclkrp_1 stores GATE & RESET_B in a latch transparent while CLK is low, and its Liberty keeps setup and hold on both pins against CLK rising. The bench benches/dlclkrp_reset_mid_pulse.sp asserts RESET_B 0.3 ns after CLK rises, in the middle of the pulse and 0.3 ns before CLK falls, at both corners in every CI run, and the ``[[spec]]`` rows reset_mid_pulse_share (each such GCLK pulse at least 90% as wide as CLK's) and reset_mid_pulse_gated (the next cycle within 10% of ground) hold it. The fault tests/faults/async_clear.patch clears EN asynchronously, as the latches clear M, and fails the first row. The post script has its own tests, and one run's widths are compared with the crossings of its raw vectors by a second script (tests/test_pulse_share.py).
    * - R4
      - high
      - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
