@@ -12,7 +12,7 @@ from pathlib import Path
 from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "bench"
+FIXTURES = ROOT / "tests" / "fixtures" / "bench"
 CONFIG = ROOT / "signoff" / "ifk_ll.toml"
 BENCH = "reset_mid_pulse"
 VDD = 1.8
@@ -63,7 +63,7 @@ class Case(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="pulse_share_"))
         self.log = self.folder / "run.log"
-        shutil.copy(CASES / "run_tt.txt", self.log)
+        shutil.copy(FIXTURES / "run_tt.txt", self.log)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
