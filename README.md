@@ -42,7 +42,7 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
 |---|---|
 | `all` | the tools, the cells and the timing views |
 | `tools` | build/cmake, with build/cmake/cellgen/cellgen and build/cmake/cellchar/cellchar |
-| `unit` | the unit tests through ctest: the Catch2 cases, the route report's and the mid-pulse bench's unittest cases, and the npc test of cellgen's drawings through Magic and KLayout, which prints a listed miss as `MISS` |
+| `unit` | the unit tests through ctest: the Catch2 cases, and the route report's and the mid-pulse bench's unittest cases |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
 | `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
 | `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
@@ -69,7 +69,7 @@ CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
 | Catch2 3 | unit tests, from Debian's catch2 package |
 | Magic 8.3 | GDS and LEF from the .mag, and extraction |
 | Netgen | LVS |
-| KLayout | DRC, and the npc test of cellgen's drawings |
+| KLayout | DRC |
 | ngspice | simulation, the characterisation by cellchar and the mid-pulse bench of ifk_ll__dlclkrp_1 |
 | OpenROAD-flow-scripts, OpenROAD and Yosys | the routed block, under `$FLOW_HOME` (default /opt/orfs/flow) |
 | Python 3 | the block's route report, and with KLayout's module its picture |
