@@ -73,6 +73,27 @@ double max_step(const Timing& timing, double load)
     return timing.max_step_base + timing.max_step_per_farad * load;
 }
 
+// The points that a search computes go into a vector, because '$&' text keeps six digits, 10 fs at 20 ns,
+// which put both corners of a narrow pulse on one time point. Each tail point is a time and a level as
+// control-block expressions.
+std::string wave_vector(const std::string& pin, const std::vector<std::pair<std::string, std::string>>& fixed,
+                        const std::vector<std::pair<std::string, std::string>>& tail)
+{
+    std::string vector = "wave_" + lower(pin);
+    std::string text = "compose " + vector + " values";
+    for (const auto& [time, volts] : fixed)
+        text += " " + time + " " + volts;
+    for (std::size_t k = 0; k < tail.size(); ++k)
+        text += " 0 0";
+    text += "\n";
+    for (std::size_t k = 0; k < tail.size(); ++k) {
+        std::size_t index = 2 * (fixed.size() + k);
+        text += "let " + vector + "[" + std::to_string(index) + "] = " + tail[k].first + "\n";
+        text += "let " + vector + "[" + std::to_string(index + 1) + "] = " + tail[k].second + "\n";
+    }
+    return text + "alter @" + source_of(pin) + "[pwl] = " + vector + "\n";
+}
+
 // piecewise-linear input waveforms, as text so that a search can splice in its own times
 struct Waves {
     std::map<std::string, std::vector<std::pair<std::string, std::string>>> points;
@@ -87,12 +108,17 @@ struct Waves {
         level[pin] = to;
     }
 
-    std::string alter(const std::string& pin, const std::string& tail = "") const
+    std::string alter(const std::string& pin) const
     {
         std::string text = "alter @" + source_of(pin) + "[pwl] = [";
         for (const auto& [time, volts] : points.at(pin))
             text += " " + time + " " + volts;
-        return text + tail + " ]\n";
+        return text + " ]\n";
+    }
+
+    std::string alter_vector(const std::string& pin, const std::vector<std::pair<std::string, std::string>>& tail) const
+    {
+        return wave_vector(pin, points.at(pin), tail);
     }
 
     std::string alter_all(const Job& job, const std::set<std::string>& except = {}) const
@@ -214,28 +240,11 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
     const Timing& timing = job.timing;
 
     if (search.pulse) {
-        // a pulse narrower than its ramps is a triangle whose 50% points are still the width apart
-        int target = 1 - search.base_level;
-        double base = search.base_level * vdd;
-        double swing = (target - search.base_level) * vdd;
         deck << "let width = $s_value\n"
              << "if width lt 0\n  let width = 0\nend\n"
-             << "if width lt " << format_number(search.ramp) << "\n"
-             << "  let rise_time = (width + " << format_number(search.ramp) << ") / 2\n"
-             << "  let peak = " << format_number(base) << " + " << format_number(swing) << " * (width + "
-             << format_number(search.ramp) << ") / " << format_number(2 * search.ramp) << "\n"
-             << "else\n"
-             << "  let rise_time = " << format_number(search.ramp) << "\n"
-             << "  let peak = " << format_number(base + swing) << "\n"
-             << "end\n"
-             << "let moved = " << format_number(search.first) << "\n"
-             << "let p0 = moved - " << format_number(search.ramp / 2) << "\n"
-             << "let p1 = p0 + rise_time\n"
-             << "let p3 = moved + width + " << format_number(search.ramp / 2) << " + 1e-15\n"
-             << "let p2 = p3 - rise_time\n"
-             << "let stop = p3 + " << format_number(search.settle) << "\n"
-             << search.waves.alter(search.pin, " $&p0 " + format_number(base) + " $&p1 $&peak $&p2 $&peak $&p3 "
-                                                   + format_number(base));
+             << pulse_wave(search.pin, search.waves.points.at(search.pin), search.base_level, vdd, search.first,
+                           search.ramp)
+             << "let stop = p3 + " << format_number(search.settle) << "\n";
     } else {
         // offset is the constrained edge's time less the reference edge's
         deck << "let offset = " << (search.later_is_value ? "" : "-1 * ") << "($s_value)\n"
@@ -252,8 +261,8 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
              << "let c1 = moved + " << format_number(search.ramp / 2) << "\n"
              << "let r0 = reference - " << format_number(search.related_ramp / 2) << "\n"
              << "let r1 = reference + " << format_number(search.related_ramp / 2) << "\n"
-             << search.waves.alter(search.pin, " $&c0 " + format_number(search.base_level * vdd) + " $&c1 "
-                                                   + format_number((1 - search.base_level) * vdd));
+             << search.waves.alter_vector(search.pin, {{"c0", format_number(search.base_level * vdd)},
+                                                       {"c1", format_number((1 - search.base_level) * vdd)}});
         std::string from = format_number(search.related_level * vdd);
         std::string to = format_number((1 - search.related_level) * vdd);
         if (search.expect == Expect::pulse) {
@@ -263,9 +272,9 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
                  << "let r2 = back - " << format_number(search.related_ramp / 2) << "\n"
                  << "let r3 = back + " << format_number(search.related_ramp / 2) << "\n"
                  << "if back gt last\n  let last = back\nend\n"
-                 << search.waves.alter(search.related, " $&r0 " + from + " $&r1 " + to + " $&r2 " + to + " $&r3 " + from);
+                 << search.waves.alter_vector(search.related, {{"r0", from}, {"r1", to}, {"r2", to}, {"r3", from}});
         } else {
-            deck << search.waves.alter(search.related, " $&r0 " + from + " $&r1 " + to);
+            deck << search.waves.alter_vector(search.related, {{"r0", from}, {"r1", to}});
         }
         deck << "let stop = last + " << format_number(search.settle) << "\n";
     }
@@ -487,6 +496,31 @@ std::string format_number(double value)
     char text[32];
     std::snprintf(text, sizeof text, "%.9g", value);
     return text;
+}
+
+std::string pulse_wave(const std::string& pin, const std::vector<std::pair<std::string, std::string>>& fixed,
+                       int base_level, double vdd, double first, double ramp)
+{
+    // A pulse narrower than its ramps is a triangle whose 50% points are still the width apart. Its apex
+    // is one point, so the times rise strictly at every width.
+    std::string base = format_number(base_level * vdd);
+    std::string full = format_number((1 - base_level) * vdd);
+    std::string ramp_text = format_number(ramp);
+    std::string half_ramp = format_number(ramp / 2);
+    std::string apex = base + (base_level == 0 ? " + " : " - ") + format_number(vdd) + " * (width + " + ramp_text
+                       + ") / " + format_number(2 * ramp);
+    std::ostringstream lines;
+    lines << "let moved = " << format_number(first) << "\n"
+          << "let p0 = moved - " << half_ramp << "\n"
+          << "let p3 = moved + width + " << half_ramp << "\n"
+          << "if width gt " << ramp_text << "\n"
+          << wave_vector(pin, fixed,
+                         {{"p0", base}, {"moved + " + half_ramp, full}, {"moved + width - " + half_ramp, full},
+                          {"p3", base}})
+          << "else\n"
+          << wave_vector(pin, fixed, {{"p0", base}, {"moved + width / 2", apex}, {"p3", base}})
+          << "end\n";
+    return lines.str();
 }
 
 double worst_of(const std::vector<double>& values)
@@ -732,7 +766,9 @@ CellResults parse_results(const Job& job, const std::string& log)
     std::string open_search;  // begun and not yet ended
     std::istringstream stream(log);
     std::string line;
+    int number = 0;
     while (std::getline(stream, line)) {
+        ++number;
         if (is_ngspice_failure(line)) {
             if (!open_search.empty())
                 fail("CC-062", "search " + open_search + " (" + description.file + " line "
@@ -740,6 +776,16 @@ CellResults parse_results(const Job& job, const std::string& log)
                                    + ") stopped where ngspice reported '" + line + "'");
             fail("CC-050", "ngspice reported '" + line + "'");
         }
+
+        // ngspice goes on after a warning with an input it has changed, such as a waveform whose
+        // times do not rise, so the figures no longer measure what the deck asked for
+        if (is_ngspice_warning(line))
+            fail("CC-056", "deck.log line " + std::to_string(number) + ": ngspice warned '" + line + "'"
+                               + (open_search.empty() ? std::string()
+                                                      : " in search " + open_search + " (" + description.file
+                                                            + " line "
+                                                            + std::to_string(search_line(description, open_search))
+                                                            + ")"));
         if (line.rfind("cellchar ", 0) != 0)
             continue;
         auto words = split_words(line);

@@ -135,4 +135,10 @@ double least_of(const std::vector<double>& values);
 
 std::string format_number(double value);
 
+// control-block lines that give PIN's source its fixed points and then one pulse from BASE_LEVEL whose 50%
+// points lie at FIRST and FIRST plus the vector width, with straight full-swing ramps of RAMP seconds; they
+// leave moved, p0 and p3, the pulse's last point, as vectors
+std::string pulse_wave(const std::string& pin, const std::vector<std::pair<std::string, std::string>>& fixed,
+                       int base_level, double vdd, double first, double ramp);
+
 }  // namespace cellchar

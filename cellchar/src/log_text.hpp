@@ -46,4 +46,9 @@ inline bool is_ngspice_failure(const std::string& line)
     return false;
 }
 
+inline bool is_ngspice_warning(const std::string& line)
+{
+    return lower(line).find("warning") != std::string::npos;
+}
+
 }  // namespace cellchar
