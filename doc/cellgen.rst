@@ -10,7 +10,11 @@ cellgen turns a cell's schematic and layout file into a Magic .mag file in the s
 Placement
 ---------
 
-Devices are read with the project's SPICE reader. Only ``w`` and ``l`` are drawn, and ``m``, ``nf`` and ``mult`` are accepted only as 1. A device wider than its row (0.65 um for nfets, 1.00 um for pfets) is folded into equal fingers on the 5 nm grid, so the first pfet width past the row that folds is 1.01 um, and nfets from 0.655 um to 0.835 um cannot be drawn at all, because two fingers would be narrower than difftap.2. A cell holds at most 16 poly columns (``limit poly_columns`` in the technology file, the most that the exact search below orders). A device that needs more fingers, or a row whose fingers add up to more, is refused as the schematic is read, before any finger is made. P and N devices on one gate net are paired into one poly column, every pairing of a net's devices being tried up to a fixed count. An exact search over column subsets then orders the columns and flips each device, minimising in turn the width in column pitches, the number of diffusion breaks and the number of contacted junctions.
+Devices are read with the project's SPICE reader. Only ``w`` and ``l`` are drawn, and ``m``, ``nf`` and ``mult`` are accepted only as 1. A device wider than its row (0.65 um for nfets, 1.00 um for pfets) is folded into equal fingers on the 5 nm grid, so the first pfet width past the row that folds is 1.01 um, and nfets from 0.655 um to 0.835 um cannot be drawn at all, because two fingers would be narrower than difftap.2. A cell holds at most 16 poly columns (``limit poly_columns`` in the technology file, the most that the exact search below orders). A device that needs more fingers, or a row whose fingers add up to more, is refused as the schematic is read, before any finger is made.
+
+The schematic is also checked as a circuit once its devices are read. A port may appear only once on the ``.subckt`` line, and every signal port must reach a drain, gate or source. A net that is no port must have at least two terminals, and one that sits on gates only is refused, because nothing drives it. Only drains, gates and sources are counted, since every bulk is a port. Net, port and device names in these messages are printed with every byte outside printable ASCII written as ``\xNN``, so a stray byte from an editor can be seen.
+
+P and N devices on one gate net are paired into one poly column, every pairing of a net's devices being tried up to a fixed count. An exact search over column subsets then orders the columns and flips each device, minimising in turn the width in column pitches, the number of diffusion breaks and the number of contacted junctions.
 
 .. list-table::
    :header-rows: 1
@@ -156,5 +160,7 @@ Every failure prints one line that starts with a message ID and names the cell (
      - a supply in the wrong row, no room for a gate contact, a diffusion too narrow for a contact, or two lengths in one poly column
    * - CG-050 to CG-057
      - a net that cannot be routed, nets that still crowd each other, an unreachable terminal, two nets too close, a gap that cannot be closed, a pin with fewer than two free landings, or an outline with no room between its rails
+   * - CG-060 to CG-063
+     - a port listed twice on the ``.subckt`` line, a signal port on no drain, gate or source, a gate net that no port, drain or source drives, or a net that is no port and has one terminal
    * - CG-090, CG-091
      - wrong command line, or an output that cannot be written

@@ -5,6 +5,7 @@
 #include <set>
 #include <sstream>
 
+#include "electrical.hpp"
 #include "error.hpp"
 #include "netlist/words.hpp"
 #include "netlist/spice.hpp"
@@ -69,6 +70,8 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
     const netlist::Subckt* subckt = file.find(cell);
     if (!subckt) throw GenError("CG-011", cell + ": schematic " + schematic + " has no subcircuit " + cell);
     if (subckt->elements.empty()) throw GenError("CG-011", cell + ": subcircuit " + cell + " has no device");
+
+    check_ports(*subckt, cell, schematic);
 
     Circuit circuit;
     circuit.cell = cell;
@@ -164,6 +167,8 @@ Circuit read_circuit(const std::string& schematic, const std::string& cell, cons
                                          std::to_string(most_columns) + ", " + limit_where + ")");
         folds.push_back({device, fingers, finger});
     }
+
+    check_nets(*subckt, cell, schematic);
 
     for (const auto& fold : folds)
         for (int index = 0; index < fold.fingers; ++index) {
