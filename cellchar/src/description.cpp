@@ -168,6 +168,7 @@ Description parse_description(const std::string& text, const std::string& cell, 
     std::istringstream stream(text);
     std::string raw;
     int number = 0;
+    std::map<std::string, int> given;  // single-valued keys and their lines
     while (std::getline(stream, raw)) {
         ++number;
         auto words = netlist::words_of(raw);
@@ -175,10 +176,17 @@ Description parse_description(const std::string& text, const std::string& cell, 
             continue;
         LineReader line(cell, file, number, words);
         const std::string& keyword = words[0];
+        auto once = [&](const std::string& key, const std::string& what) {
+            auto [found, fresh] = given.emplace(key, number);
+            if (!fresh)
+                line.fail("CC-019", what + " is given at line " + std::to_string(found->second) + " already");
+        };
 
         if (keyword == "kit") {
+            once("kit", "the kit cell");
             description.kit_cell = line.word("kit cell");
         } else if (keyword == "latch") {
+            once("latch", "the latch group");
             while (!line.done())
                 description.latch.push_back(line.word("latch word"));
             if (description.latch.size() < 4 || description.latch.size() % 2 != 0)
@@ -223,10 +231,14 @@ Description parse_description(const std::string& text, const std::string& cell, 
                 line.fail("CC-008", "a cell has one clock_gate line");
             description.clock_gate.push_back(gate);
         } else if (keyword == "clock") {
-            while (!line.done())
-                description.clocks.push_back(line.word("clock pin"));
+            while (!line.done()) {
+                std::string pin = line.word("clock pin");
+                once("clock " + pin, "clock " + pin);
+                description.clocks.push_back(pin);
+            }
         } else if (keyword == "function") {
             std::string pin = line.word("output pin");
+            once("function " + pin, "the function of " + pin);
             description.functions.emplace_back(pin, line.word("function"));
         } else if (keyword == "delay") {
             DelayArc arc;
@@ -498,8 +510,155 @@ void bind(Description& description, const std::vector<std::string>& ports)
     }
 }
 
+namespace {
+
+std::string steps_text(const std::vector<Step>& steps)
+{
+    std::string text = ":";
+    for (std::size_t index = 0; index < steps.size(); ++index) {
+        std::vector<std::string> words;
+        for (const auto& assignment : steps[index])
+            words.push_back(assignment.pin + "=" + std::to_string(assignment.level));
+        std::sort(words.begin(), words.end());
+        if (index > 0)
+            text += " ;";
+        for (const auto& word : words)
+            text += " " + word;
+    }
+    return text;
+}
+
+std::string arc_text(const DelayArc& arc)
+{
+    return "delay " + arc.output + " " + edge_name(arc.output_edge) + " " + arc.related + " "
+           + edge_name(arc.related_edge) + " " + arc.timing_type + " " + arc.timing_sense;
+}
+
+std::string constraint_text(const Constraint& constraint)
+{
+    return constraint.timing_type + " " + constraint.pin + " " + edge_name(constraint.pin_edge) + " "
+           + constraint.related + " " + edge_name(constraint.related_edge);
+}
+
+// lines are compared as parsed, so blanks and the order of the assignments within a step do not matter
+void require_distinct(const Description& description)
+{
+    std::map<std::string, int> seen;
+    auto once = [&](const std::string& text, int line) {
+        auto [found, fresh] = seen.emplace(text, line);
+        if (!fresh)
+            fail_at(description, line, "CC-019",
+                    "repeats line " + std::to_string(found->second) + " (" + text + ")");
+    };
+    for (const auto& arc : description.delays)
+        once(arc_text(arc) + " " + steps_text(arc.steps), arc.line);
+    for (const auto& constraint : description.constraints)
+        once("constraint " + constraint_text(constraint) + " " + constraint.output + " "
+                 + expect_name(constraint.expect) + " " + steps_text(constraint.steps),
+             constraint.line);
+    for (const auto& pulse : description.pulses)
+        once("pulse " + pulse.pin + " " + edge_name(pulse.first_edge) + " " + pulse.output + " "
+                 + expect_name(pulse.expect) + " " + steps_text(pulse.steps),
+             pulse.line);
+    for (const auto& state : description.capacitances)
+        once("capacitance " + state.pin + " " + steps_text(state.steps), state.line);
+
+    // a sleep state is its levels, whatever its when string says
+    for (const auto& state : description.leakages) {
+        std::vector<std::string> nodes;
+        for (const auto& [node, level] : state.nodes)
+            nodes.push_back(node + "=" + std::to_string(level));
+        std::sort(nodes.begin(), nodes.end());
+        std::string text = "leakage " + steps_text({state.inputs}) + " |";
+        for (const auto& node : nodes)
+            text += " " + node;
+        once(text, state.line);
+    }
+}
+
+// Liberty writes one timing group for each output, related pin, timing type and sense, holding both
+// output edges
+void require_whole_arcs(const Description& description)
+{
+    for (const auto& arc : description.delays) {
+        bool other_edge = false;
+        for (const auto& other : description.delays) {
+            if (other.output != arc.output || other.related != arc.related || other.timing_type != arc.timing_type)
+                continue;
+            if (other.timing_sense != arc.timing_sense) {
+                const DelayArc& first = arc.line < other.line ? arc : other;
+                const DelayArc& second = arc.line < other.line ? other : arc;
+                fail_at(description, second.line, "CC-018",
+                        "'" + arc_text(second) + "' has another sense than line " + std::to_string(first.line) + " ("
+                            + first.timing_sense + "), and one timing group has one sense");
+            }
+            other_edge = other_edge || other.output_edge != arc.output_edge;
+        }
+        if (!other_edge)
+            fail_at(description, arc.line, "CC-016",
+                    "'" + arc_text(arc) + "' has no line for " + arc.output + " "
+                        + edge_name(arc.output_edge == Edge::rise ? Edge::fall : Edge::rise) + " from "
+                        + arc.related + " (" + arc.timing_type + "), so its timing group would miss that edge");
+    }
+}
+
+std::string partner_type(const std::string& type)
+{
+    static const std::map<std::string, std::string> partners = {
+        {"setup", "hold"}, {"hold", "setup"}, {"recovery", "removal"}, {"removal", "recovery"}};
+    auto underscore = type.find('_');
+    return partners.at(type.substr(0, underscore)) + type.substr(underscore);
+}
+
+void require_partners(const Description& description)
+{
+    for (const auto& constraint : description.constraints) {
+        std::string partner = partner_type(constraint.timing_type);
+        bool found = std::any_of(description.constraints.begin(), description.constraints.end(), [&](const auto& other) {
+            return other.timing_type == partner && other.pin == constraint.pin && other.pin_edge == constraint.pin_edge
+                   && other.related == constraint.related && other.related_edge == constraint.related_edge;
+        });
+        if (!found)
+            fail_at(description, constraint.line, "CC-017",
+                    "'" + constraint_text(constraint) + "' has no " + partner + " line for the same pins and edges");
+    }
+}
+
+// Liberty reads the reference edge from the type's suffix alone, so a line measured against the other
+// edge would be written under the wrong one
+void require_suffixes(const Description& description)
+{
+    for (const auto& constraint : description.constraints) {
+        bool rising = constraint.timing_type.size() > 7
+                      && constraint.timing_type.compare(constraint.timing_type.size() - 7, 7, "_rising") == 0;
+        if (rising != (constraint.related_edge == Edge::rise))
+            fail_at(description, constraint.line, "CC-033",
+                    "'" + constraint_text(constraint) + "' is measured against " + constraint.related + " "
+                        + edge_name(constraint.related_edge) + ", which " + constraint.timing_type + " does not name");
+    }
+}
+
+// each when string names one leakage_power group
+void require_distinct_states(const Description& description)
+{
+    std::map<std::string, int> seen;
+    for (const auto& state : description.leakages) {
+        auto [found, fresh] = seen.emplace(state.when, state.line);
+        if (!fresh)
+            fail_at(description, state.line, "CC-034",
+                    "'" + state.when + "' already names the sleep state of line " + std::to_string(found->second));
+    }
+}
+
+}  // namespace
+
 void require_hold(const Description& description)
 {
+    require_distinct(description);
+    require_whole_arcs(description);
+    require_partners(description);
+    require_suffixes(description);
+    require_distinct_states(description);
     if (description.holds.empty())
         throw CharError("CC-015", description.cell + ": " + description.file
                                       + " has no hold state, so its leakage has nothing to agree with");

@@ -122,7 +122,11 @@ Description parse_description(const std::string& text, const std::string& cell, 
 // checks the description against the netlist's ports and fills inputs and ports
 void bind(Description& description, const std::vector<std::string>& ports);
 
-// a Liberty file needs every cell's leakage checked against a hold, so a cell without a hold state fails
+// What a Liberty file needs beyond bind(): no measurement said twice (CC-019), one sense and both output
+// edges for every delay arc (CC-018, CC-016), setup with hold and recovery with removal (CC-017), a type
+// suffix that names the reference edge (CC-033), one sleep state for each when string (CC-034), and a hold
+// state to check the leakage against (CC-015). The job tests' descriptions hold single measurements, so
+// only cellchar liberty asks for this.
 void require_hold(const Description& description);
 
 }  // namespace cellchar
