@@ -20,6 +20,7 @@
 #include "liberty_reader.hpp"
 #include "liberty_writer.hpp"
 #include "netlist/spice.hpp"
+#include "netlist_check.hpp"
 #include "runner.hpp"
 #include "verilog_writer.hpp"
 
@@ -134,24 +135,22 @@ std::vector<cellchar::Corner> select_corners(const Options& options)
     return corners;
 }
 
-// a cell's timing description, bound to the ports of its extracted netlist
-struct LoadedCell {
-    cellchar::Description description;
-    std::string netlist;  // absolute path
-};
-
-LoadedCell load_cell(const Options& options, const std::string& cell)
+std::string description_path(const Options& options, const std::string& cell)
 {
-    LoadedCell loaded;
-    loaded.description = cellchar::read_description(options.cells + "/" + cell + "/" + cell + ".char", cell);
-    loaded.netlist = fs::absolute(options.netlists + "/" + cell + ".spice").string();
-    netlist::Netlist netlist = netlist::read_file(loaded.netlist);
-    const netlist::Subckt* subckt = netlist.find(cell);
-    if (!subckt || subckt->elements.empty())
-        throw cellchar::CharError("CC-093", cell + ": " + loaded.netlist + " holds no subcircuit " + cell
-                                                + " with devices");
-    cellchar::bind(loaded.description, subckt->ports);
-    return loaded;
+    return options.cells + "/" + cell + "/" + cell + ".char";
+}
+
+std::string netlist_path(const Options& options, const std::string& cell)
+{
+    return options.netlists + "/" + cell + ".spice";
+}
+
+std::vector<std::string> processes(const std::vector<cellchar::Corner>& corners)
+{
+    std::vector<std::string> names;
+    for (const auto& corner : corners)
+        names.push_back(corner.process);
+    return names;
 }
 
 int run_liberty(const Options& options)
@@ -160,12 +159,14 @@ int run_liberty(const Options& options)
         throw cellchar::CharError("CC-090", std::string("liberty needs --limits\n") + kUsage);
     std::vector<cellchar::Corner> corners = select_corners(options);
     std::string models = models_path();
+    std::vector<netlist::Library> sections = cellchar::read_models(models, processes(corners));
 
     // descriptions and netlists, once for every corner
-    std::vector<LoadedCell> loaded;
+    std::vector<cellchar::LoadedCell> loaded;
     std::vector<double> areas;
     for (const auto& cell : options.names) {
-        loaded.push_back(load_cell(options, cell));
+        loaded.push_back(cellchar::load_cell(description_path(options, cell), netlist_path(options, cell), cell,
+                                             sections));
         std::string lef = fs::is_regular_file(options.lef) ? options.lef : options.lef + "/" + cell + ".lef";
         areas.push_back(cellchar::lef_area(lef, cell));
     }
@@ -190,7 +191,7 @@ int run_liberty(const Options& options)
 
     // sleep states: one joint solve a corner, beside the cells' own decks
     for (const auto& item : loaded)
-        cellchar::require_hold(item.description);
+        cellchar::require_liberty(item.description);
     std::vector<cellchar::SleepCell> sleepers;
     for (const auto& item : loaded)
         sleepers.push_back({&item.description, item.netlist});
@@ -314,11 +315,13 @@ int run_check_leakage(const Options& options)
         throw cellchar::CharError("CC-090", std::string("check-leakage needs --lib, --limits and one --corner\n")
                                                 + kUsage);
     cellchar::Corner corner = select_corners(options).front();
+    std::vector<netlist::Library> sections = cellchar::read_models(models_path(), {corner.process});
 
     std::vector<cellchar::LeakageCell> cells;
     for (const auto& name : options.names) {
-        LoadedCell loaded = load_cell(options, name);
-        cellchar::LeakageCell cell{name, loaded.description.ports, {}, loaded.netlist};
+        cellchar::LoadedCell loaded =
+            cellchar::load_cell(description_path(options, name), netlist_path(options, name), name, sections);
+        cellchar::LeakageCell cell{name, loaded.description.ports, {}, loaded.netlist, {}};
         for (const auto& [pin, function] : loaded.description.functions)
             cell.outputs.push_back(pin);
         for (const auto& gate : loaded.description.clock_gate)

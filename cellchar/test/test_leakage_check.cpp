@@ -27,7 +27,7 @@ const std::string kCell = "ifk_ll__dlrtp_1";
 
 cellchar::LeakageCell dlrtp_1()
 {
-    return {kCell, {"D", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}, {"Q"}, kNetlist};
+    return {kCell, {"D", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}, {"Q"}, kNetlist, {}};
 }
 
 std::string pdk_root()

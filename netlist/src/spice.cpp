@@ -105,7 +105,8 @@ struct Fields {
 
 class Reader {
 public:
-    explicit Reader(std::string file) : file_(std::move(file)) {}
+    // a model library file may hold nothing but parameters, models and includes
+    Reader(std::string file, bool library) : file_(std::move(file)), library_(library) {}
 
     Netlist read(const std::string& text);
 
@@ -125,11 +126,15 @@ private:
     void open_subckt(const std::vector<std::string>& tokens);
     void close_subckt(const std::vector<std::string>& tokens);
     void read_element(const std::vector<std::string>& tokens);
+    void read_reference(const std::string& card, const std::vector<std::string>& tokens);
+    void read_locals(const std::vector<std::string>& tokens);
 
     std::string file_;
+    bool library_ = false;
     int line_ = 0;
     Netlist netlist_;
     bool inside_ = false;
+    std::string section_;
     std::set<std::string> top_names_;
     std::set<std::string> subckt_names_;
 };
@@ -319,7 +324,7 @@ Netlist Reader::read(const std::string& text)
         line_ = open.line;
         fail(error_id::unclosed_subckt, "subcircuit " + in_quotes(open.name) + " has no .ends");
     }
-    if (netlist_.subckts.empty() && netlist_.top.empty()) {
+    if (netlist_.subckts.empty() && netlist_.top.empty() && !library_) {
         line_ = 0;
         fail(error_id::empty_netlist, "empty netlist");
     }
@@ -339,12 +344,74 @@ void Reader::read_card(const std::vector<std::string>& tokens)
         return;
     }
 
-    // .include and .lib are deliberately not followed
+    if (card == ".include" || card == ".inc" || card == ".lib" || card == ".endl") {
+        read_reference(card, tokens);
+        return;
+    }
+    if (card == ".param" && inside_) {
+        read_locals(tokens);
+        return;
+    }
+
     static const std::set<std::string> ignored = {
-        ".end", ".endl", ".global", ".inc", ".include", ".lib", ".model", ".option", ".options", ".param",
+        ".end", ".global", ".model", ".option", ".options", ".param",
     };
     if (ignored.count(card) == 0)
         fail(error_id::unknown_card, "unknown card " + in_quotes(tokens[0]));
+}
+
+std::string unquoted(const std::string& token)
+{
+    if (token.size() >= 2 && (token[0] == '"' || token[0] == '\'') && token.back() == token[0])
+        return token.substr(1, token.size() - 2);
+    return token;
+}
+
+// includes are recorded with the section that holds them, and read_library follows them
+void Reader::read_reference(const std::string& card, const std::vector<std::string>& tokens)
+{
+    if (card == ".endl") {
+        section_.clear();
+        return;
+    }
+    if (tokens.size() < 2)
+        fail(error_id::missing_name, in_quotes(tokens[0]) + " without a " + (card == ".lib" ? "section" : "file"));
+    if (card == ".lib" && tokens.size() == 2) {
+        section_ = tokens[1];
+        netlist_.sections.push_back(section_);
+        return;
+    }
+
+    Include include;
+    include.path = unquoted(tokens[1]);
+    if (card == ".lib")
+        include.section = tokens[2];
+    include.within = section_;
+    include.line = line_;
+    netlist_.includes.push_back(std::move(include));
+}
+
+// A .param value runs to the next 'name =', as in ngspice, because the kit writes unbraced expressions
+// with blanks in them (swx_vth0_mm = a * b).
+void Reader::read_locals(const std::vector<std::string>& tokens)
+{
+    auto starts_pair = [&](std::size_t i) { return i + 1 < tokens.size() && tokens[i + 1] == "="; };
+
+    std::size_t i = 1;
+    while (i < tokens.size()) {
+        const std::string& key = tokens[i];
+        if (!starts_pair(i))
+            fail(error_id::unexpected_token, "unexpected " + in_quotes(key) + " in .param");
+        if (!is_key(key))
+            fail(error_id::bad_key, "bad parameter name " + in_quotes(key));
+
+        std::string value;
+        for (i += 2; i < tokens.size() && !starts_pair(i); ++i)
+            value += (value.empty() ? "" : " ") + tokens[i];
+        if (value.empty())
+            fail(error_id::empty_value, "parameter " + in_quotes(key) + " has no value");
+        netlist_.subckts.back().locals[lower(key)] = value;
+    }
 }
 
 void Reader::open_subckt(const std::vector<std::string>& tokens)
@@ -367,6 +434,7 @@ void Reader::open_subckt(const std::vector<std::string>& tokens)
     subckt.name = name;
     subckt.ports.assign(fields.positional.begin() + 1, fields.positional.end());
     subckt.params = std::move(fields.params);
+    subckt.section = section_;
     subckt.line = line_;
     netlist_.subckts.push_back(std::move(subckt));
     inside_ = true;
@@ -448,8 +516,14 @@ void Reader::read_element(const std::vector<std::string>& tokens)
             element.model = positional[next];
         }
 
-        const auto named = element.params.find(std::string(1, static_cast<char>(std::tolower(element.kind))));
-        if (named != element.params.end()) {
+        // a capacitor may give its charge instead, as the kit's varactors do (q='...')
+        std::vector<std::string> keys = {std::string(1, static_cast<char>(std::tolower(element.kind)))};
+        if (element.kind == 'C')
+            keys.emplace_back("q");
+        for (const std::string& key : keys) {
+            const auto named = element.params.find(key);
+            if (named == element.params.end())
+                continue;
             if (!element.value.empty())
                 fail(error_id::duplicate_param, in_quotes(name) + " has a value and " + in_quotes(named->first + "="));
             element.value = named->second;
@@ -588,19 +662,104 @@ double parse_value(const std::string& text, const std::string& file, int line)
 
 Netlist read_string(const std::string& text, const std::string& file)
 {
-    return Reader(file).read(text);
+    return Reader(file, false).read(text);
 }
 
-Netlist read_file(const std::string& path)
+namespace {
+
+std::string file_text(const std::string& path, const std::string& from, int line)
 {
     std::error_code error;
     std::ifstream stream(path, std::ios::binary);
     if (!std::filesystem::is_regular_file(path, error) || !stream)
-        throw ParseError(error_id::missing_file, path, 0, "cannot open " + in_quotes(path));
+        throw ParseError(error_id::missing_file, from.empty() ? path : from, line, "cannot open " + in_quotes(path));
 
     std::ostringstream text;
     text << stream.rdbuf();
-    return read_string(text.str(), path);
+    return text.str();
+}
+
+bool same_name(const std::string& one, const std::string& other)
+{
+    return lower(one) == lower(other);
+}
+
+class LibraryReader {
+public:
+    explicit LibraryReader(Library& library) : library_(library) {}
+
+    // a file read for a section keeps only what lies in that section, and a plain include is read for none
+    void read(const std::string& path, const std::string& section, const std::string& from, int line)
+    {
+        const std::string normal = std::filesystem::path(path).lexically_normal().string();
+        if (!visited_.insert(normal + "\n" + lower(section)).second)
+            return;
+
+        const std::string text = file_text(normal, from, line);
+        Netlist netlist;
+        try {
+            netlist = Reader(normal, true).read(text);
+        } catch (const ParseError& error) {
+            if (from.empty())
+                throw;
+            library_.unread.push_back(error);
+            return;
+        }
+
+        if (!section.empty() && std::none_of(netlist.sections.begin(), netlist.sections.end(),
+                                             [&](const std::string& name) { return same_name(name, section); }))
+            throw ParseError(error_id::missing_section, from.empty() ? normal : from, line,
+                             "no section " + in_quotes(section) + " in " + in_quotes(normal));
+
+        const std::vector<Include> includes = std::move(netlist.includes);
+        netlist.includes.clear();
+        netlist.subckts.erase(std::remove_if(netlist.subckts.begin(), netlist.subckts.end(),
+                                             [&](const Subckt& subckt) { return !same_name(subckt.section, section); }),
+                              netlist.subckts.end());
+        library_.netlists.push_back(std::move(netlist));
+
+        const std::filesystem::path folder = std::filesystem::path(normal).parent_path();
+        for (const Include& include : includes) {
+            if (!same_name(include.within, section))
+                continue;
+            std::filesystem::path target(include.path);
+            if (target.is_relative())
+                target = folder / target;
+            read(target.string(), include.section, normal, include.line);
+        }
+    }
+
+private:
+    Library& library_;
+    std::set<std::string> visited_;
+};
+
+}  // namespace
+
+Netlist read_file(const std::string& path)
+{
+    return read_string(file_text(path, "", 0), path);
+}
+
+Library read_library(const std::string& path, const std::string& section)
+{
+    Library library;
+    library.file = path;
+    library.section = section;
+    LibraryReader(library).read(path, section, "", 0);
+    return library;
+}
+
+const Subckt* Library::find(const std::string& name, const Netlist** holder) const
+{
+    for (const Netlist& netlist : netlists)
+        for (const Subckt& subckt : netlist.subckts)
+            if (same_name(subckt.name, name)) {
+                if (holder)
+                    *holder = &netlist;
+                return &subckt;
+            }
+    return nullptr;
 }
 
 }  // namespace netlist

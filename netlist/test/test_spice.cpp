@@ -299,3 +299,144 @@ TEST_CASE("kit schematic of sky130_fd_sc_hd__dlrtp_1")
         CHECK(netlist::parse_value(transistor.params.at("l")) == 0.15);
     }
 }
+
+TEST_CASE("parameter lines inside a subcircuit are kept by name")
+{
+    const netlist::Netlist netlist = netlist::read_string(".param top = 1\n"
+                                                          ".subckt dev d g s b mult=1\n"
+                                                          "+\n"
+                                                          ".param l = 1 W=2 nrd = {0.14/w}\n"
+                                                          "+ swx = shift * 2 + 0.01 sa=0\n"
+                                                          "M1 d g s b nmos l={l}\n"
+                                                          ".ends\n");
+    const netlist::Subckt& device = netlist.subckts.at(0);
+    CHECK(device.params == std::map<std::string, std::string>{{"mult", "1"}});
+    CHECK(device.locals == std::map<std::string, std::string>{
+                               {"l", "1"}, {"w", "2"}, {"nrd", "{0.14/w}"}, {"swx", "shift * 2 + 0.01"}, {"sa", "0"}});
+}
+
+TEST_CASE("malformed parameter lines inside a subcircuit are errors")
+{
+    const std::vector<std::pair<std::string, const char*>> cases = {
+        {".subckt dev a\n.param 1\n.ends\n", error_id::unexpected_token},
+        {".subckt dev a\n.param l =\n.ends\n", error_id::empty_value},
+        {".subckt dev a\n.param f(x) = {x}\n.ends\n", error_id::bad_key},
+        {".subckt dev a\n.param 2w = 1\n.ends\n", error_id::bad_key},
+    };
+    for (const auto& [text, id] : cases) {
+        CAPTURE(text);
+        CHECK(read_error(text).id() == id);
+    }
+}
+
+TEST_CASE("include and library cards are recorded with their section")
+{
+    const netlist::Netlist netlist = netlist::read_string(".include top.spice\n"
+                                                          ".lib tt\n"
+                                                          ".inc \"a b.spice\"\n"
+                                                          ".lib 'corners.spice' fets\n"
+                                                          ".subckt dev a\n.ends\n"
+                                                          ".endl tt\n"
+                                                          ".subckt other a\n.ends\n");
+    REQUIRE(netlist.includes.size() == 3);
+    CHECK(netlist.includes[0].path == "top.spice");
+    CHECK(netlist.includes[0].within.empty());
+    CHECK(netlist.includes[1].path == "a b.spice");
+    CHECK(netlist.includes[1].within == "tt");
+    CHECK(netlist.includes[1].line == 3);
+    CHECK(netlist.includes[2].path == "corners.spice");
+    CHECK(netlist.includes[2].section == "fets");
+    CHECK(netlist.sections == Strings{"tt"});
+    CHECK(netlist.find("dev")->section == "tt");
+    CHECK(netlist.find("other")->section.empty());
+    CHECK(read_error(".include\n").id() == error_id::missing_name);
+}
+
+TEST_CASE("a capacitor may give its charge")
+{
+    const netlist::Netlist netlist = netlist::read_string("cg a b q='1e-15*v(a,b)'\n");
+    CHECK(netlist.top.at(0).value == "'1e-15*v(a,b)'");
+    CHECK(read_error("C1 a b 1f q='v(a)'\n").id() == error_id::duplicate_param);
+}
+
+TEST_CASE("a library section is read with the files it includes")
+{
+    const netlist::Library library = netlist::read_library(NETLIST_CASES "/library/models.lib.spice", "TYPICAL");
+    CHECK(library.unread.empty());
+    REQUIRE(library.netlists.size() == 4);
+    CHECK(library.netlists[1].file == NETLIST_CASES "/library/parameters.spice");
+    CHECK(library.netlists[3].file == NETLIST_CASES "/library/corners/slow.spice");
+
+    const netlist::Netlist* holder = nullptr;
+    const netlist::Subckt* nfet = library.find("TEST_NFET", &holder);
+    REQUIRE(nfet != nullptr);
+    CHECK(holder->file == NETLIST_CASES "/library/devices.spice");
+    CHECK(nfet->line == 2);
+    CHECK(nfet->ports == Strings{"d", "g", "s", "b"});
+    CHECK(nfet->params == std::map<std::string, std::string>{{"mult", "1"}});
+    CHECK(nfet->locals.size() == 10);
+    CHECK(nfet->locals.at("swx_vth") == "vth_shift * 2 + 0.01");
+
+    CHECK(library.find("test_varactor") != nullptr);
+    CHECK(library.find("test_pfet") != nullptr);
+    CHECK(library.find("test_pfet_fast") == nullptr);
+    CHECK(library.find("test_nmos") == nullptr);
+}
+
+TEST_CASE("a library file that the reader refuses is listed, and the rest is read")
+{
+    const netlist::Library library = netlist::read_library(NETLIST_CASES "/library/models.lib.spice", "broken");
+    REQUIRE(library.unread.size() == 1);
+    CHECK(library.unread[0].file() == NETLIST_CASES "/library/garbled.spice");
+    CHECK(library.unread[0].line() == 4);
+    CHECK(library.unread[0].id() == error_id::unexpected_token);
+    CHECK(library.find("test_alias") == nullptr);
+    CHECK(library.find("test_nfet") != nullptr);
+}
+
+TEST_CASE("a missing section or included file is an error")
+{
+    try {
+        netlist::read_library(NETLIST_CASES "/library/models.lib.spice", "fast");
+        FAIL("no ParseError");
+    } catch (const ParseError& error) {
+        CHECK(error.id() == error_id::missing_section);
+        CHECK_THAT(error.what(), ContainsSubstring("'fast'"));
+    }
+    try {
+        netlist::read_library(NETLIST_CASES "/library/models.lib.spice", "slow");
+        FAIL("no ParseError");
+    } catch (const ParseError& error) {
+        CHECK(error.id() == error_id::missing_file);
+        CHECK(error.file() == NETLIST_CASES "/library/models.lib.spice");
+        CHECK(error.line() == 14);
+        CHECK_THAT(error.what(), ContainsSubstring("corners/absent.spice"));
+    }
+}
+
+// one alias in the kit names its subcircuit after the parameters, which ngspice would take for 'b'
+TEST_CASE("the kit's tt section and its device parameters")
+{
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root != nullptr);
+    const std::string path = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    const netlist::Library library = netlist::read_library(path, "tt");
+    CHECK(library.netlists.size() > 100);
+    for (const ParseError& error : library.unread) {
+        CAPTURE(error.what());
+        CHECK_THAT(error.file(), ContainsSubstring("sky130_fd_pr__special_pfet_latch.pm3.spice"));
+    }
+
+    for (const std::string name : {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}) {
+        CAPTURE(name);
+        const netlist::Netlist* holder = nullptr;
+        const netlist::Subckt* device = library.find(name, &holder);
+        REQUIRE(device != nullptr);
+        CHECK_THAT(holder->file, ContainsSubstring("models_fet.spice"));
+        CHECK(device->ports == Strings{"d", "g", "s", "b"});
+        CHECK(device->params.count("mult") == 1);
+        for (const std::string key : {"w", "l", "nf", "ad", "as", "pd", "ps"})
+            CHECK(device->locals.count(key) == 1);
+        CHECK(device->locals.count("wx") == 0);
+    }
+}

@@ -30,6 +30,7 @@ inline constexpr char unbalanced[] = "NET-018";
 inline constexpr char bad_character[] = "NET-019";
 inline constexpr char duplicate_element[] = "NET-020";
 inline constexpr char bad_name[] = "NET-021";
+inline constexpr char missing_section[] = "NET-022";
 }  // namespace error_id
 
 // error carrying a message ID, the file and the line it concerns
@@ -61,7 +62,17 @@ struct Subckt {
     std::string name;
     std::vector<std::string> ports;
     std::map<std::string, std::string> params;  // defaults from the .subckt line, lower-case keys
+    std::map<std::string, std::string> locals;  // .param lines inside the subcircuit, lower-case keys
     std::vector<Element> elements;
+    std::string section;                    // the .lib section that holds it, empty outside any
+    int line = 0;
+};
+
+// an .include card, or a .lib card that names a file and a section
+struct Include {
+    std::string path;                       // as written, less quotes
+    std::string section;                    // empty for .include
+    std::string within;                     // the .lib section that holds the card, empty outside any
     int line = 0;
 };
 
@@ -69,7 +80,20 @@ struct Netlist {
     std::string file;
     std::vector<Subckt> subckts;
     std::vector<Element> top;               // elements outside any subcircuit
+    std::vector<Include> includes;          // recorded, not followed
+    std::vector<std::string> sections;      // names of the .lib sections the file opens
     const Subckt* find(const std::string& name) const;
+};
+
+// one section of a model library with every file that it includes, as ngspice reads it for '.lib FILE SECTION'
+struct Library {
+    std::string file;
+    std::string section;
+    std::vector<Netlist> netlists;          // in the order they are included, each file once
+    std::vector<ParseError> unread;         // included files that the reader refuses, each with its first error
+
+    // the first definition of a subcircuit in the section, names compared as ngspice does, ignoring case
+    const Subckt* find(const std::string& name, const Netlist** holder = nullptr) const;
 };
 
 // SPICE number with engineering suffix (f p n u m k meg g t) or exponent; throws ParseError
@@ -77,5 +101,9 @@ double parse_value(const std::string& text, const std::string& file = "", int li
 
 Netlist read_file(const std::string& path);
 Netlist read_string(const std::string& text, const std::string& file = "<string>");
+
+// Follows .include and '.lib FILE SECTION' cards from the section, paths relative to the file that names
+// them. The library file and every included one must exist, and the library must hold the section.
+Library read_library(const std::string& path, const std::string& section);
 
 }  // namespace netlist
