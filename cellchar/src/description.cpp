@@ -652,7 +652,7 @@ void require_distinct_states(const Description& description)
 
 }  // namespace
 
-void require_hold(const Description& description)
+void require_liberty(const Description& description)
 {
     require_distinct(description);
     require_whole_arcs(description);

@@ -127,6 +127,6 @@ void bind(Description& description, const std::vector<std::string>& ports);
 // suffix that names the reference edge (CC-033), one sleep state for each when string (CC-034), and a hold
 // state to check the leakage against (CC-015). The job tests' descriptions hold single measurements, so
 // only cellchar liberty asks for this.
-void require_hold(const Description& description);
+void require_liberty(const Description& description);
 
 }  // namespace cellchar

@@ -67,8 +67,8 @@ TEST_CASE("a hold state must name a leakage state and end at its levels, once a 
           != std::string::npos);
     CHECK(fails_with(good + "hold !GATE&!Q : D=0 GATE=0 RESET_B=1\n").find("CC-014") != std::string::npos);
 
-    CHECK_NOTHROW(cellchar::require_hold(cellchar::parse_description(good, "latch", "latch.char")));
-    CHECK_THROWS_WITH(cellchar::require_hold(cellchar::parse_description(kHeader, "latch", "latch.char")),
+    CHECK_NOTHROW(cellchar::require_liberty(cellchar::parse_description(good, "latch", "latch.char")));
+    CHECK_THROWS_WITH(cellchar::require_liberty(cellchar::parse_description(kHeader, "latch", "latch.char")),
                       Catch::Matchers::ContainsSubstring("CC-015") && Catch::Matchers::ContainsSubstring("latch.char"));
 }
 

@@ -28,12 +28,12 @@ const std::map<std::string, std::vector<std::string>> kPorts = {
     {"sky130_fd_sc_hd__sdlclkp_1", {"CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"}},
 };
 
-// the checks that cellchar liberty makes of every cell before its first job: read, bind, require_hold
+// the checks that cellchar liberty makes of every cell before its first job: read, bind, require_liberty
 void accept(const std::string& path, const std::string& cell)
 {
     auto description = cellchar::read_description(path, cell);
     cellchar::bind(description, kPorts.at(cell));
-    cellchar::require_hold(description);
+    cellchar::require_liberty(description);
 }
 
 void check_accepted(const std::string& file, const std::string& cell)
