@@ -62,6 +62,29 @@ Each cell has a timing description, cells/CELL/CELL.char, that says what to meas
 
 Every ``when`` string must agree with the levels on its own line, so a state cannot be written under the wrong name. A clock gate's leakage line must give its enable node the level 0, because a clock gate sleeps only with its enable cleared, and cellchar refuses the description otherwise (CC-031).
 
+Before its first job, ``cellchar liberty`` also holds each description to what a Liberty file needs, because a garbled description would otherwise be measured and written as it stands. Lines are compared as parsed, so blanks and the order of assignments within a step do not matter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - ID
+     - Refused
+   * - CC-016
+     - a delay arc (output, related pin and timing type) with lines for one output edge only, since its timing group holds both
+   * - CC-017
+     - a setup without its hold, a recovery without its removal, or the reverse, for the same pins, edges and suffix
+   * - CC-018
+     - lines of one delay arc with two timing senses
+   * - CC-019
+     - a line that says what another line says, which would be measured twice and counted twice in a mean, and a second ``kit``, ``latch`` or ``function`` line for one output, or a clock named twice, as the file is read
+   * - CC-033
+     - a constraint whose ``_rising`` or ``_falling`` suffix names the other edge of its reference pin
+   * - CC-034
+     - two sleep states under one ``when`` string
+
+The descriptions of the characteriser's own tests (tests/cases/cellchar/ideal) each hold a single measurement, so only ``cellchar liberty`` asks for these rules.
+
 An output that must ``pulse`` makes one pulse in the sense of the clock's: GCLK of a ``latch_negedge`` gate pulses low while CLK is low. In a constraint trial the reference pin then returns after a pulse whose flat top is 2 ns, and in a pulse search the pulse is the searched one.
 
 A clock gate's Liberty cell carries ``clock_gating_integrated_cell`` with the type, ``clock_gate_clock_pin``, ``clock_gate_enable_pin`` and ``clock_gate_out_pin`` on its pins, an internal pin for the enable and a statetable in the kit's form. The output's function becomes its ``state_function``. For ``latch_negedge`` the table holds the enable while CLK is low::
@@ -79,6 +102,40 @@ A gate with several enable pins stores their AND, and every enable pin carries `
 The kit cells that the comparison tables of doc/cells.rst set beside the library's have their own descriptions in benches/kit/CELL/CELL.char, in the kit's pin names and with the states of the ifk_ll cell they stand beside. ``make compare`` characterises them on the netlists that ``signoff extract`` writes from the kit's own .mag files, into build/compare/kit__CORNER.lib, with the cell areas read from the kit's LEF (``--lef`` takes a library LEF as well as a folder of cell LEFs).
 
 Delay states are reached by edges rather than by an operating point. The nodes between two off devices then carry the charge that a running cell leaves on them. Started from an operating point, ifk_ll__dlrtp_1's D to Q rise at ss_100C_1v60 (28 ps input transition, 4.37 fF) takes 510 ps, against 501 ps after a D falling edge 2.2 ns earlier.
+
+Netlist check
+-------------
+
+Every extracted netlist is read and checked before any simulation, by ``cellchar liberty``, ``make compare`` and ``check-leakage`` alike. The devices are held to the kit's own model subcircuits, read from the corner's section of libs.tech/combined/sky130.lib.spice by following its include lines. One file of that section, the legacy alias file sky130_fd_pr__special_pfet_latch.pm3.spice, cannot be read by the project's reader (its subcircuit name follows its parameters), so its two subcircuits count as undefined and a device calling either is refused.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - ID
+     - Refused
+   * - CC-140
+     - a line that the netlist library refuses, given with the library's NET number and the cell
+   * - CC-141
+     - ``.subckt`` ports that are not exactly the pins that the timing description names plus VPWR, VGND, VPB and VNB, a port listed twice (named at the ``.subckt`` line)
+   * - CC-142
+     - a device that is no subcircuit call or capacitor, or that calls a model the section does not define, or with another number of nodes than the model has ports
+   * - CC-143
+     - an instance parameter that the model declares neither on its ``.subckt`` line nor on its ``.param`` lines, such as ``w`` misspelt, which ngspice would take at its default of 1 um
+   * - CC-144
+     - w, l, ad, as, pd or ps missing, zero, negative or not a number, and a capacitor that is not a positive number of farads
+   * - CC-145
+     - a body on a net that is no supply port
+   * - CC-146
+     - an internal net with one device terminal, or on capacitors only
+   * - CC-147
+     - an internal net on gates only, which nothing drives
+   * - CC-148
+     - a storage or enable node of the description that is no net of the netlist
+   * - CC-149
+     - a section of the device models that cannot be read
+
+Only device terminals count for a net, because a capacitor carries no direct current. Net and model names are compared without regard to case, as ngspice compares them.
 
 Methods
 -------
