@@ -1,12 +1,12 @@
 #include "netlist_check.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <filesystem>
 #include <map>
 #include <set>
 
 #include "error.hpp"
+#include "log_text.hpp"
 
 namespace cellchar {
 
@@ -16,14 +16,6 @@ const char* const kSupplies[] = {"VPWR", "VGND", "VPB", "VNB"};
 
 // the instance geometry that ngspice would otherwise take from the model's defaults
 const char* const kGeometry[] = {"w", "l", "ad", "as", "pd", "ps"};
-
-// ngspice folds node and model names to lower case
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 std::string joined(const std::vector<std::string>& items)
 {
