@@ -5,7 +5,10 @@ cellgen turns a cell's schematic and layout file into a Magic .mag file in the s
 
 ::
 
-    cellgen --cell NAME --schematic cells/NAME/NAME.spice --layout cells/NAME/NAME.layout --out build/mag/NAME.mag
+    cellgen --cell NAME --schematic cells/NAME/NAME.spice --layout cells/NAME/NAME.layout --out build/mag/NAME.mag \
+            --nets build/mag/NAME.nets
+
+The .mag labels only the pins. With ``--nets``, cellgen also writes a list of the cell's internal nets that have li1, each with one of its li1 rectangles in the .mag file's units (``M locali 159 173 193 239``). The leakage study's extraction, magic/pex.tcl, labels those nets on its throwaway copy of the cell, so that its netlists name them as the schematic does and the timing descriptions' storage nodes (M, EN) can be found in them. Nets on diffusion only, such as the node between two stacked devices, keep Magic's own names. The views carry no label beyond the pins.
 
 Placement
 ---------

@@ -2,6 +2,7 @@
 
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -64,6 +65,25 @@ Result generate(const Request& request, std::ostream* log) {
     writer.write(result.layout, text);
     result.mag = text.str();
     return result;
+}
+
+std::string net_points(const CellLayout& layout) {
+    std::set<std::string> pins;
+    for (const auto& label : layout.labels) pins.insert(label.net);
+
+    std::map<std::string, Rect> first;
+    for (const auto& shape : layout.shapes) {
+        if (shape.layer != Layer::Locali || shape.net.empty() || pins.count(shape.net)) continue;
+        auto found = first.find(shape.net);
+        if (found == first.end() || shape.rect < found->second) first[shape.net] = shape.rect;
+    }
+
+    std::ostringstream text;
+    text << "# internal nets of " << layout.cell << ", written by cellgen\n";
+    for (const auto& [net, r] : first)
+        text << net << " " << magic_name(Layer::Locali) << " " << r.x0 << " " << r.y0 << " " << r.x1 << " " << r.y1
+             << "\n";
+    return text.str();
 }
 
 void write_atomically(const std::string& path, const std::string& text, const std::string& cell) {

@@ -28,6 +28,11 @@ struct Result {
 // schematic and layout file to .mag text: place, build, route, write
 Result generate(const Request& request, std::ostream* log = nullptr);
 
+// One line for each internal net that has local interconnect: the net, the layer and one of its rectangles in
+// the .mag file's units. magic/pex.tcl labels the nets there on its throwaway copy, so that the leakage study's
+// extraction names them as the schematic does and the views carry no label beyond the pins.
+std::string net_points(const CellLayout& layout);
+
 // writes the text beside the target and renames it, so a failure leaves no partial file
 void write_atomically(const std::string& path, const std::string& text, const std::string& cell);
 

@@ -7,6 +7,8 @@
 
 namespace cellgen {
 
+const char* magic_name(Layer layer);
+
 class MagWriter {
 public:
     virtual ~MagWriter() = default;

@@ -14,7 +14,7 @@
 namespace {
 
 const char* kUsage =
-    "CG-090 usage: cellgen --cell NAME --schematic FILE.spice --layout FILE.layout --out FILE.mag [--tech FILE] [--verbose]\n";
+    "CG-090 usage: cellgen --cell NAME --schematic FILE.spice --layout FILE.layout --out FILE.mag [--nets FILE] [--tech FILE] [--verbose]\n";
 
 }  // namespace
 
@@ -22,6 +22,7 @@ int main(int argc, char** argv) {
     cellgen::Request request;
     request.tech = CELLGEN_TECH;
     std::string out_path;
+    std::string nets_path;
     bool verbose = false;
     for (int k = 1; k < argc; ++k) {
         std::string arg = argv[k];
@@ -36,6 +37,7 @@ int main(int argc, char** argv) {
         else if (arg == "--schematic") value(request.schematic);
         else if (arg == "--layout") value(request.layout);
         else if (arg == "--out") value(out_path);
+        else if (arg == "--nets") value(nets_path);
         else if (arg == "--tech") value(request.tech);
         else if (arg == "--verbose") verbose = true;
         else {
@@ -56,6 +58,7 @@ int main(int argc, char** argv) {
         met1 << std::fixed << std::setprecision(3) << result.met1_um2;
 
         cellgen::write_atomically(out_path, result.mag, request.cell);
+        if (!nets_path.empty()) cellgen::write_atomically(nets_path, cellgen::net_points(result.layout), request.cell);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         std::cout << request.cell << ": " << result.placement.sites << " sites, " << result.placement.columns.size()
                   << " columns, " << result.placement.breaks << " diffusion breaks, " << result.stats.vias << " mcon, "

@@ -138,3 +138,32 @@ TEST_CASE("failed run leaves neither a .mag nor a partial file", "[cli]") {
         CHECK_THAT(contents(errors), StartsWith("CG-"));
     }
 }
+
+// internal net list for the leakage study's extraction
+TEST_CASE("dlrtp_1 lists each internal net on li once, inside a rectangle of that net, and no pin", "[nets]") {
+    cellgen::Result result = cellgen::generate(latch());
+    std::string text = cellgen::net_points(result.layout);
+    INFO(text);
+
+    std::istringstream lines(text);
+    std::string line;
+    REQUIRE(std::getline(lines, line));
+    CHECK(line == "# internal nets of ifk_ll__dlrtp_1, written by cellgen");
+
+    std::vector<std::string> nets;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string net, layer;
+        Box box(4);
+        REQUIRE(words >> net >> layer >> box[0] >> box[1] >> box[2] >> box[3]);
+        CHECK(layer == "locali");
+        nets.push_back(net);
+
+        bool drawn = false;
+        for (const auto& shape : result.layout.shapes)
+            drawn = drawn || (shape.layer == cellgen::Layer::Locali && shape.net == net
+                              && Box{shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1} == box);
+        CHECK(drawn);
+    }
+    CHECK(nets == std::vector<std::string>{"F", "GN", "M", "NR"});
+}
