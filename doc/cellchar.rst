@@ -11,6 +11,9 @@ cellchar characterises each cell on the netlist that ``signoff extract`` writes 
     cellchar verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out build/verilog/ifk_ll.v CELL...
     cellchar check-specify --lib lib/ifk_ll__tt_025C_1v80.lib --verilog verilog/ifk_ll.v
     cellchar check-leakage --lib lib/ifk_ll__CORNER.lib --limits signoff/ifk_ll.limits.toml --corner CORNER CELL...
+    cellchar leakage-study --corners benches/leakage/corners.toml --out doc/leakage --work build/leakage -j N \
+        --netlist on=build/pex/{cell}.merged.spice --netlist off=build/pex/{cell}.off.spice \
+        --netlist signoff=build/extracted/{cell}.spice CELL...
 
 The corners (process, supply and temperature) are read from the sign-off limits file. Each table takes its index values from the nearest kit cell's tables in sky130_fd_sc_hd at the same corner, so that the two compare entry by entry.
 
@@ -182,3 +185,111 @@ Checks
 ------
 
 ``check-specify`` compares every specify entry of the Verilog with the typical Liberty entry it stands for, at the index values nearest an input transition of 0.12 ns and a load of 0.0034 pF. ``check-leakage`` solves every ``leakage_power`` state of a Liberty file again in a deck of its own (build/char/CORNER/leakage/leakage.sp), one instance per state, with the input and output levels taken from the ``when`` string and the storage node behind each output set from the netlist, and requires agreement within 5%. For a clock gate the enable node that its description names is set to 0 as well, and a state that settles with the enable at 1 fails (CC-110). Both run on the committed views in ``make check`` (``make test-models``).
+
+Leakage study
+-------------
+
+``leakage-study`` runs the sleep-state solver for doc/leakage.rst. Every cell is given on three netlists (the kinds on, off and signoff, each path holding ``{cell}``), and its timing description is cells/CELL/CELL.char or, for a kit cell, benches/kit/CELL/CELL.char. Each netlist is copied into the work folder with its subcircuit renamed to CELL__KIND and Magic's ``#`` removed from its net names, so that the three share a deck, and the copy goes through the netlist check. The netlist check accepts a resistor only between the pieces of one net (NET, NET.tN, NET.nN), counts the pieces joined by resistors as one net, and accepts a body on a piece joined to a supply port.
+
+At each corner one deck holds every cell, netlist and state, solved with ngspice's KLU solver, and one transient holds every cell's 1 ms hold on its on netlist. The deck prints no line for a state. Each operating point is written whole to an ASCII raw file (point0.raw at gmin 1e-17 S, point1.raw at 1e-18 S) with every device quantity saved, and cellchar reads the states' power, nodes and device currents from it at full precision, because every ``let`` in the control block costs tens of milliseconds in a deck of this size. The states' source currents must add up to zero, and what they do not is written as the state's imbalance. The device currents of each cell's worst state are ranked as doc/leakage.rst describes. The tables are written only when every state and hold has passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - ID
+     - Refused
+   * - CC-150
+     - a command line without ``--corners``, a ``--netlist`` that is not KIND=PATH, an unknown or repeated kind, a path without ``{cell}``, a cell named twice
+   * - CC-151
+     - a cell with no timing description in either folder
+   * - CC-152
+     - a netlist copy without the cell's subcircuit or its ``.ends``, a ``#`` whose removal would join two nets, a ``#`` outside a net name
+   * - CC-153
+     - a device whose model subcircuit holds other than one MOS instance
+   * - CC-154
+     - AD or AS missing or not a plain number, for the junction area
+   * - CC-155
+     - a worst state or device ranking without figures
+   * - CC-156
+     - no hold state, or a hold whose first step leaves an input unset
+   * - CC-157
+     - a hold log with an ngspice error, a line that does not parse, a missing or repeated result or no end line
+   * - CC-158
+     - a hold that ends with a node away from its level
+   * - CC-159
+     - a table row of the wrong width
+
+pexcheck
+--------
+
+``pexcheck`` reads the netlists that magic/pex.tcl writes for the leakage study before any simulation. It is built beside cellchar on the same netlist reader.
+
+::
+
+    pexcheck check FILE...
+    pexcheck merge --on build/pex/CELL.on.spice --off build/pex/CELL.off.spice --out build/pex/CELL.merged.spice \
+        --summary build/pex/CELL.merge.csv
+
+``check`` prints one line for each passing file (cell, device count, the sum of AD and AS in square microns and of PD and PS in microns) and every fault of a failing one, and exits with 1 on any fault and with 2 on a command-line error. A device is an X or M line whose model is a sky130_fd_pr nfet or pfet. Its W, L, AD, AS, PD and PS must be positive plain numbers, because the kit's models set ``scale=1.0u`` and scale a suffixed value again (Magic's ``as=0.3328u`` reads as 3.3e-19 square microns).
+
+``merge`` gives each device of the extresist-on netlist the AD, AS, PD and PS of the device of the same name in the extresist-off netlist. The off netlist must pass the check, and the on netlist may fail only on those four parameters. A device is matched by name, and the match is refused unless model, W, L and the base names of all four terminals (the net name less Magic's ``.tN`` or ``.nN``) agree. The merged netlist holds the on netlist's subcircuit with its devices, resistors and capacitors sorted by name and without comments, so it does not depend on the order in which Magic listed them, and its first line names both inputs. It is checked again and is written, with the summary, only when every check has passed. The summary is one CSV line, ``cell,devices,zeroed_devices,junction_area_um2``, in which zeroed_devices counts the devices of the raw on netlist with a zero, missing or suffixed AD, AS, PD or PS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - ID
+     - Refused
+   * - PX-001
+     - a missing or unreadable file
+   * - PX-002
+     - a line that the netlist reader refuses, with the reader's NET number
+   * - PX-003
+     - a MOS device without exactly four terminals
+   * - PX-004
+     - W, L, AD, AS, PD or PS that is not a number
+   * - PX-005
+     - W, L, AD, AS, PD or PS missing
+   * - PX-006
+     - W, L, AD, AS, PD or PS zero or negative
+   * - PX-007
+     - W, L, AD, AS, PD or PS written with a unit suffix
+   * - PX-008
+     - a capacitor marked FLOATING
+   * - PX-009
+     - a file with no subcircuit
+   * - PX-010
+     - a second subcircuit
+   * - PX-011
+     - an element outside the subcircuit
+   * - PX-012
+     - a subcircuit without a MOS device
+   * - PX-013
+     - an element that is no MOS device, resistor or capacitor
+   * - PX-014
+     - merge: an off netlist that fails the check
+   * - PX-015
+     - merge: an on netlist that fails for more than AD, AS, PD or PS
+   * - PX-016
+     - merge: no resistor in the on netlist, or resistors in the off netlist
+   * - PX-017
+     - merge: subcircuit names that differ
+   * - PX-018
+     - merge: port lists that differ
+   * - PX-019
+     - merge: a device in one netlist only
+   * - PX-020
+     - merge: a device of another model
+   * - PX-021
+     - merge: W, L or another parameter that differs
+   * - PX-022
+     - merge: a terminal whose base name differs
+   * - PX-023
+     - merge: a merged netlist that fails the check
+   * - PX-024
+     - an output file that cannot be written
+   * - PX-025
+     - a command-line error
+   * - PX-026
+     - an unexpected failure of the tool

@@ -21,6 +21,9 @@ namespace {
 
 namespace fs = std::filesystem;
 
+// the operating point at gmin and at gmin_check, written when device currents are read
+const char* const kPointRaw[2] = {"point0.raw", "point1.raw"};
+
 const Description& description_of(const SleepState& state)
 {
     return *state.cell->description;
@@ -107,6 +110,11 @@ void check_state(const SleepState& state)
         throw CharError("CC-131", description.cell + ": no leakage state " + std::to_string(state.state));
     if (leakage_of(state).nodes.empty())
         throw CharError("CC-131", naming(state) + ": the state lists no nodes");
+    for (const auto& device : state.cell->devices)
+        if (device.name.empty() || device.inner.empty()
+            || !std::isalpha(static_cast<unsigned char>(device.inner.front())))
+            throw CharError("CC-131", description.cell + ": device '" + device.name + "' has no instance '"
+                                          + device.inner + "' to read its currents from");
 }
 
 void write_header(std::ostringstream& deck, const std::vector<SleepState>& states, const LeakageSettings& settings,
@@ -185,6 +193,26 @@ void write_readout(std::ostringstream& deck, const SleepState& state, int pass, 
     deck << line << "\n";
 }
 
+// the BSIM4 instance inside the kit's model subcircuit, as ngspice names it below the state's instance
+// (m.x5.x2.msky130_fd_pr__pfet_01v8_hvt)
+std::string device_vector(const SleepState& state, const SleepDevice& device)
+{
+    std::string inner = lower(device.inner);
+    return inner.substr(0, 1) + "." + instance_of(state) + "." + lower(device.name) + "." + inner;
+}
+
+// Each device quantity is saved and the whole point written to an ASCII raw file, because every let in a
+// control block costs tens of milliseconds in a deck of many states: 8,880 lets of device quantities took
+// 190 s in a deck of 108 states, and the 408 lets of the states' power and nodes 16 s.
+void write_saves(std::ostringstream& deck, const std::vector<SleepState>& states)
+{
+    deck << ".save all\n";
+    for (const auto& state : states)
+        for (const auto& device : state.cell->devices)
+            for (const auto& quantity : device_quantities())
+                deck << ".save @" << device_vector(state, device) << "[" << quantity << "]\n";
+}
+
 std::string tail_of(const std::string& log)
 {
     return log.size() > 600 ? log.substr(log.size() - 600) : log;
@@ -246,9 +274,24 @@ std::string state_folder(const LeakageSettings& settings, const std::string& rou
         .string();
 }
 
-SolvedState solved(const SleepState& state, double power, const std::string& route)
+SolvedState solved(const SleepState& state, const SleepReading& reading, double power, const std::string& route)
 {
-    return {description_of(state).cell, leakage_of(state).when, power, route};
+    return {description_of(state).cell, leakage_of(state).when, power, route, reading.devices, reading.imbalance[0]};
+}
+
+// the log's own lines, or with device currents the two raw files that the deck wrote beside it
+std::vector<SleepReading> read_sleep_run(const std::string& log, const std::vector<SleepState>& states,
+                                         const LeakageSettings& settings, const std::string& folder)
+{
+    if (!settings.device_currents)
+        return parse_sleep_log(log, states, folder);
+    check_log(log, folder);
+    std::map<std::string, double> points[2];
+    for (int pass = 0; pass < 2; ++pass)
+        points[pass] = parse_raw(read_text(fs::path(folder) / kPointRaw[pass], folder), folder);
+    auto readings = sleep_readings(points, states, settings.corner.vdd, folder);
+    read_device_currents(points[0], states, readings, folder);
+    return readings;
 }
 
 // a deck whose operating points converged: its one reading, checked, or nothing when ngspice gave up
@@ -259,7 +302,7 @@ std::optional<SleepReading> settled_reading(const NgspiceRun& run, const SleepSt
     if (!op_converged(run.log))
         return std::nullopt;
     require_clean_exit(run, folder, deck);
-    SleepReading reading = parse_sleep_log(run.log, {state}, folder).front();
+    SleepReading reading = read_sleep_run(run.log, {state}, settings, folder).front();
     std::string fault = settle_fault(reading, state, settings);
     if (!fault.empty())
         throw CharError("CC-126", naming(state) + ": in a deck of its own in " + folder + ", " + fault);
@@ -288,21 +331,21 @@ SolvedState solve_seeded(const SleepState& state, const LeakageSettings& setting
     if (seeds.empty())
         throw CharError("CC-130", folder + ": " + raw + " holds no net of " + naming(state));
 
-    NgspiceRun run = run_deck(sleep_deck({state}, settings, seeds), folder, "seeded", settings, ngspice);
+    NgspiceRun run = run_deck(sleep_deck({state}, settings, seeds), folder, "seeded", settings, ngspice, {kPointRaw[0], kPointRaw[1]});
     auto reading = settled_reading(run, state, settings, folder, "seeded");
     if (!reading)
         unsolvable(state, folder, run, "not even from the rshunt solution");
-    return solved(state, leakage_figure(*reading, state, settings, folder), "seeded");
+    return solved(state, *reading, leakage_figure(*reading, state, settings, folder), "seeded");
 }
 
 SolvedState solve_alone(const SleepState& state, const LeakageSettings& settings, const std::string& ngspice)
 {
     std::string folder = state_folder(settings, "alone", state);
-    NgspiceRun run = run_deck(sleep_deck({state}, settings), folder, "alone", settings, ngspice);
+    NgspiceRun run = run_deck(sleep_deck({state}, settings), folder, "alone", settings, ngspice, {kPointRaw[0], kPointRaw[1]});
     auto reading = settled_reading(run, state, settings, folder, "alone");
     if (!reading)
         return solve_seeded(state, settings, ngspice);
-    return solved(state, leakage_figure(*reading, state, settings, folder), "alone");
+    return solved(state, *reading, leakage_figure(*reading, state, settings, folder), "alone");
 }
 
 bool whole_number(const std::string& text, std::size_t& value)
@@ -314,7 +357,40 @@ bool whole_number(const std::string& text, std::size_t& value)
     return true;
 }
 
+// A limit written in decimal is seldom a double, so a figure printed at exactly the limit could fall
+// either side of it. Limits are therefore drawn this much inside, and exactly the limit fails.
+constexpr double kRoundOff = 1e-9;
+
 }  // namespace
+
+const std::vector<std::string>& device_quantities()
+{
+    static const std::vector<std::string> quantities = {"id",  "ibd", "ibs", "igidl", "igisl", "isub",
+                                                        "igs", "igd", "igb", "vgs",   "vds",   "vth"};
+    return quantities;
+}
+
+double DeviceCurrents::channel() const
+{
+    return std::fabs(id);
+}
+
+double DeviceCurrents::bulk() const
+{
+    return std::fabs(ibd) + std::fabs(ibs) + std::fabs(igidl) + std::fabs(igisl) + std::fabs(isub);
+}
+
+double DeviceCurrents::gate() const
+{
+    return std::fabs(igs) + std::fabs(igd) + std::fabs(igb);
+}
+
+// A device whose drain sits below its source in its own sense runs in reverse, with the drain as its
+// source, as an output nfet does whose drain is on VGND. Judged from vgs alone it would count as on.
+bool DeviceCurrents::off() const
+{
+    return std::max(vgs, vgs - vds) < vth;
+}
 
 std::vector<SleepState> sleep_states(const std::vector<SleepCell>& cells)
 {
@@ -337,14 +413,23 @@ std::string sleep_deck(const std::vector<SleepState>& states, const LeakageSetti
     for (const auto& state : states)
         write_instance(deck, state, settings, seeds);
     write_seeds(deck, seeds);
+    if (settings.device_currents)
+        write_saves(deck, states);
+    if (settings.klu)
+        deck << ".options klu\n";
 
     deck << ".control\n"
          << "set num_threads=1\n";
+    if (settings.device_currents)
+        deck << "set filetype=ascii\n";
     for (int pass = 0; pass < 2; ++pass) {
         deck << "option gmin=" << format_number(pass == 0 ? settings.gmin : settings.gmin_check) << "\n"
              << "op\n";
-        for (const auto& state : states)
-            write_readout(deck, state, pass, settings.corner.vdd);
+        if (settings.device_currents)
+            deck << "write " << kPointRaw[pass] << "\n";
+        else
+            for (const auto& state : states)
+                write_readout(deck, state, pass, settings.corner.vdd);
         deck << "destroy all\n";
     }
     deck << "echo cellchar end\n"
@@ -456,6 +541,79 @@ std::vector<SleepReading> parse_sleep_log(const std::string& log, const std::vec
     return readings;
 }
 
+void read_device_currents(const std::map<std::string, double>& vectors, const std::vector<SleepState>& states,
+                          std::vector<SleepReading>& readings, const std::string& folder)
+{
+    if (readings.size() != states.size())
+        throw CharError("CC-123", folder + ": " + std::to_string(readings.size()) + " readings for "
+                                      + std::to_string(states.size()) + " states");
+    for (std::size_t index = 0; index < states.size(); ++index) {
+        const SleepState& state = states[index];
+        auto& devices = readings[index].devices;
+        devices.clear();
+        for (const auto& device : state.cell->devices) {
+            DeviceCurrents currents;
+            currents.name = device.name;
+            currents.model = device.model;
+            double* fields[] = {&currents.id,  &currents.ibd, &currents.ibs, &currents.igidl,
+                                &currents.igisl, &currents.isub, &currents.igs, &currents.igd,
+                                &currents.igb, &currents.vgs, &currents.vds, &currents.vth};
+            const auto& quantities = device_quantities();
+            for (std::size_t q = 0; q < quantities.size(); ++q) {
+                // ngspice writes a saved current as i(@...) and a voltage as v(@...)
+                std::string vector = "@" + device_vector(state, device) + "[" + quantities[q] + "]";
+                auto found = vectors.find("i(" + vector + ")");
+                if (found == vectors.end())
+                    found = vectors.find("v(" + vector + ")");
+                if (found == vectors.end())
+                    found = vectors.find(vector);
+                if (found == vectors.end())
+                    throw CharError("CC-123", folder + ": " + kPointRaw[0] + " holds no " + quantities[q] + " of device "
+                                                  + device.name + " of state " + std::to_string(state.index) + " ("
+                                                  + naming(state) + ")");
+                *fields[q] = found->second;
+            }
+            devices.push_back(currents);
+        }
+    }
+}
+
+std::vector<SleepReading> sleep_readings(const std::map<std::string, double> (&points)[2],
+                                        const std::vector<SleepState>& states, double vdd, const std::string& folder)
+{
+    auto vector = [&](int pass, const std::string& name, const SleepState& state) {
+        auto found = points[pass].find(name);
+        if (found == points[pass].end())
+            throw CharError("CC-123", folder + ": " + kPointRaw[pass] + " holds no " + name + " of state "
+                                          + std::to_string(state.index) + " (" + naming(state) + ")");
+        return found->second;
+    };
+
+    std::vector<SleepReading> readings(states.size());
+    for (std::size_t index = 0; index < states.size(); ++index) {
+        const SleepState& state = states[index];
+        check_state(state);
+        for (int pass = 0; pass < 2; ++pass) {
+            double power = 0, imbalance = 0;
+            for (const auto& source : sources_of(state, vdd)) {
+                double current = vector(pass, "i(" + lower(source.name) + ")", state);
+                power -= vector(pass, "v(" + lower(source.net) + ")", state) * current;
+                imbalance += current;
+            }
+            readings[index].power[pass] = power;
+            readings[index].imbalance[pass] = imbalance;
+            for (const auto& [node, level] : leakage_of(state).nodes)
+                readings[index].nodes[pass].push_back(vector(pass, "v(" + probe_of(state, node) + ")", state));
+        }
+    }
+    return readings;
+}
+
+std::string point_raw_file(int pass)
+{
+    return kPointRaw[pass == 0 ? 0 : 1];
+}
+
 std::string settle_fault(const SleepReading& reading, const SleepState& state, const LeakageSettings& settings)
 {
     double vdd = settings.corner.vdd;
@@ -485,7 +643,7 @@ double leakage_figure(const SleepReading& reading, const SleepState& state, cons
     if (!(power > 0))
         throw CharError("CC-127", naming(state) + ": the power is " + format_number(power) + " W, not above zero ("
                                       + folder + ")");
-    if (!(std::fabs(check - power) < settings.gmin_tolerance * power))
+    if (!(std::fabs(check - power) < settings.gmin_tolerance * power * (1 - kRoundOff)))
         throw CharError("CC-128", naming(state) + ": moves from " + format_number(power) + " W at gmin "
                                       + format_number(settings.gmin) + " to " + format_number(check) + " W at gmin "
                                       + format_number(settings.gmin_check) + ", not less than "
@@ -585,17 +743,17 @@ std::vector<std::vector<SolvedState>> solve_leakage(const std::vector<SleepCell>
     // every state in one deck
     std::vector<std::optional<SolvedState>> results(states.size());
     std::vector<std::size_t> pending;
-    NgspiceRun joint = run_deck(sleep_deck(states, settings), settings.folder, "joint", settings, ngspice);
+    NgspiceRun joint = run_deck(sleep_deck(states, settings), settings.folder, "joint", settings, ngspice, {kPointRaw[0], kPointRaw[1]});
     if (op_converged(joint.log)) {
         require_clean_exit(joint, settings.folder, "joint");
-        auto readings = parse_sleep_log(joint.log, states, settings.folder);
+        auto readings = read_sleep_run(joint.log, states, settings, settings.folder);
         for (std::size_t index = 0; index < states.size(); ++index) {
             if (!settle_fault(readings[index], states[index], settings).empty()) {
                 pending.push_back(index);
                 continue;
             }
             double power = leakage_figure(readings[index], states[index], settings, settings.folder);
-            results[index] = solved(states[index], power, "joint");
+            results[index] = solved(states[index], readings[index], power, "joint");
         }
     } else {
         for (std::size_t index = 0; index < states.size(); ++index)

@@ -17,6 +17,7 @@
 #include "job.hpp"
 #include "leakage_check.hpp"
 #include "leakage_solve.hpp"
+#include "leakage_study.hpp"
 #include "liberty_reader.hpp"
 #include "liberty_writer.hpp"
 #include "netlist/spice.hpp"
@@ -35,7 +36,10 @@ const char* kUsage =
     "  cellchar verilog --lib FILE.lib --out FILE.v [--cells DIR] CELL...\n"
     "  cellchar check-specify --lib FILE.lib --verilog FILE.v\n"
     "  cellchar check-leakage --lib FILE.lib --limits FILE.toml --corner NAME [--cells DIR] [--netlists DIR]\n"
-    "                         [--work DIR] CELL...\n";
+    "                         [--work DIR] CELL...\n"
+    "  cellchar leakage-study --corners FILE.toml --out DIR [--work DIR] [-j N] --netlist on=PATH\n"
+    "                         --netlist off=PATH --netlist signoff=PATH [--cells DIR] [--kit-cells DIR] CELL...\n"
+    "                         (each PATH holds {cell}, which stands for the cell's name)\n";
 
 struct Options {
     std::string command;
@@ -48,6 +52,10 @@ struct Options {
     std::string lef = "lef";
     std::string library = "ifk_ll";
     std::string work = "build/char";
+    bool work_given = false;
+    std::string corner_file;
+    std::string kit_cells = "benches/kit";
+    std::vector<std::pair<std::string, std::string>> study_netlists;
     std::vector<std::string> corners;
     std::vector<std::string> names;
     int workers = 0;
@@ -82,9 +90,20 @@ Options parse(int argc, char** argv)
             options.lef = value();
         else if (arg == "--library")
             options.library = value();
-        else if (arg == "--work")
+        else if (arg == "--work") {
             options.work = value();
-        else if (arg == "--corner")
+            options.work_given = true;
+        } else if (arg == "--corners")
+            options.corner_file = value();
+        else if (arg == "--kit-cells")
+            options.kit_cells = value();
+        else if (arg == "--netlist") {
+            std::string given = value();
+            std::size_t equals = given.find('=');
+            if (equals == std::string::npos || equals == 0 || equals + 1 == given.size())
+                throw cellchar::CharError("CC-150", "--netlist needs KIND=PATH, not '" + given + "'");
+            options.study_netlists.emplace_back(given.substr(0, equals), given.substr(equals + 1));
+        } else if (arg == "--corner")
             options.corners.push_back(value());
         else if (arg == "-j") {
             std::string count = value();
@@ -96,7 +115,7 @@ Options parse(int argc, char** argv)
         else
             options.names.push_back(arg);
     }
-    bool needs_out = options.command == "liberty" || options.command == "verilog";
+    bool needs_out = options.command == "liberty" || options.command == "verilog" || options.command == "leakage-study";
     bool needs_cells = options.command != "check-specify";
     if ((needs_cells && options.names.empty()) || (needs_out && options.out.empty()))
         throw cellchar::CharError("CC-090", std::string("no cells or no --out\n") + kUsage);
@@ -346,6 +365,24 @@ int run_check_leakage(const Options& options)
     return mismatches.empty() ? 0 : 1;
 }
 
+int run_leakage_study(const Options& options)
+{
+    if (options.corner_file.empty())
+        throw cellchar::CharError("CC-150", std::string("leakage-study needs --corners\n") + kUsage);
+    cellchar::StudyOptions study;
+    study.corners = options.corner_file;
+    study.out = options.out;
+    study.work = options.work_given ? options.work : "build/leakage";
+    study.netlists = options.study_netlists;
+    study.cells = options.cells;
+    study.kit_cells = options.kit_cells;
+    study.names = options.names;
+    study.workers = options.workers > 0 ? options.workers : static_cast<int>(std::thread::hardware_concurrency());
+    study.models = models_path();
+    study.spinit = spinit_path();
+    return cellchar::run_leakage_study(study);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -360,6 +397,8 @@ int main(int argc, char** argv)
             return run_check_specify(options);
         if (options.command == "check-leakage")
             return run_check_leakage(options);
+        if (options.command == "leakage-study")
+            return run_leakage_study(options);
         std::cerr << "CC-090 unknown command " << options.command << "\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {

@@ -1,6 +1,7 @@
 #include "netlist_check.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <filesystem>
 #include <map>
 #include <set>
@@ -84,7 +85,20 @@ struct Net {
     std::string name;  // as first written
     std::vector<Terminal> terminals;
     std::vector<const netlist::Element*> capacitors;
+    std::vector<const netlist::Element*> resistors;
 };
+
+// Magic's extresist splits a net into NET, NET.tN at device terminals and NET.nN between its resistors
+std::string base_name(const std::string& net)
+{
+    std::size_t dot = net.rfind('.');
+    if (dot == std::string::npos || dot + 2 >= net.size() || (net[dot + 1] != 't' && net[dot + 1] != 'n'))
+        return lower(net);
+    for (std::size_t k = dot + 2; k < net.size(); ++k)
+        if (!std::isdigit(static_cast<unsigned char>(net[k])))
+            return lower(net);
+    return lower(net.substr(0, dot));
+}
 
 class Checker {
 public:
@@ -102,6 +116,7 @@ public:
         check_ports();
         for (const auto& element : subckt_.elements)
             check_device(element);
+        check_bodies();
         check_nets();
         check_nodes();
     }
@@ -128,8 +143,29 @@ private:
                            [&](const std::string& port) { return lower(port) == lower(name); });
     }
 
+    // nets that resistors join, by lower-case name
+    std::string root(const std::string& key)
+    {
+        auto found = parent_.find(key);
+        if (found == parent_.end() || found->second == key)
+            return key;
+        std::string top = root(found->second);
+        parent_[key] = top;
+        return top;
+    }
+
+    void join(const std::string& first, const std::string& second)
+    {
+        std::string a = root(lower(first));
+        std::string b = root(lower(second));
+        if (a != b)
+            parent_[b] = a;
+    }
+
     void check_ports();
     void check_device(const netlist::Element& element);
+    void check_resistor(const netlist::Element& element);
+    void check_bodies();
     void check_model(const netlist::Element& element, const netlist::Library& library,
                      const netlist::Subckt& model, const netlist::Netlist& holder);
     void check_nets();
@@ -141,6 +177,8 @@ private:
     const std::vector<netlist::Library>& models_;
     std::map<std::string, Net> nets_;  // by lower-case name
     std::vector<std::string> order_;
+    std::map<std::string, std::string> parent_;
+    std::vector<std::pair<const netlist::Element*, std::string>> bodies_;  // bodies on nets that are no port
 };
 
 // the message names the .subckt line, because bind() would blame a line of the description instead
@@ -201,10 +239,14 @@ void Checker::check_device(const netlist::Element& element)
             net(node).capacitors.push_back(&element);
         return;
     }
+    if (element.kind == 'R') {
+        check_resistor(element);
+        return;
+    }
     if (element.kind != 'X')
         fail("CC-142", element.line,
              "device " + element.name + " is no subcircuit call, and an extracted netlist holds only the kit's devices"
-                 " (X) and capacitors (C)");
+                 " (X), capacitors (C) and the resistors that split a net (R)");
 
     const netlist::Subckt* first = nullptr;
     for (const auto& library : models_) {
@@ -232,9 +274,10 @@ void Checker::check_device(const netlist::Element& element)
         if (port == "b" && ports.size() == 4) {
             auto found = std::find_if(subckt_.ports.begin(), subckt_.ports.end(),
                                       [&](const std::string& name) { return lower(name) == lower(node); });
-            if (found == subckt_.ports.end())
-                fail("CC-145", element.line,
-                     "the body of device " + element.name + " is on " + node + ", which is no port of the cell");
+            if (found == subckt_.ports.end()) {
+                bodies_.emplace_back(&element, node);
+                continue;
+            }
             if (!is_supply(*found))
                 fail("CC-145", element.line,
                      "the body of device " + element.name + " is on the signal port " + *found + ", not on a supply");
@@ -242,6 +285,53 @@ void Checker::check_device(const netlist::Element& element)
         }
         std::string role = port == "d" ? "drain" : port == "g" ? "gate" : port == "s" ? "source" : ports[index];
         net(node).terminals.push_back({&element, role});
+    }
+}
+
+// A resistor is accepted only between parts of one net as extresist names them, so a resistor that
+// shorts two nets is still refused.
+void Checker::check_resistor(const netlist::Element& element)
+{
+    double value = 0;
+    bool number = element.model.empty();
+    try {
+        value = netlist::parse_value(element.value);
+    } catch (const netlist::ParseError&) {
+        number = false;
+    }
+    if (!number)
+        fail("CC-144", element.line,
+             "resistor " + element.name + " has '" + element.value + (element.model.empty() ? "" : " " + element.model)
+                 + "', which is no resistance in ohms");
+    if (value <= 0)
+        fail("CC-144", element.line,
+             "resistor " + element.name + " has " + element.value + " ohm, and it must be above zero");
+    const std::string& first = element.nodes.at(0);
+    const std::string& second = element.nodes.at(1);
+    if (base_name(first) != base_name(second))
+        fail("CC-142", element.line,
+             "resistor " + element.name + " joins " + first + " and " + second
+                 + ", two nets, where extresist joins only the parts of one (NET, NET.tN, NET.nN)");
+    for (const auto& node : element.nodes)
+        net(node).resistors.push_back(&element);
+    join(first, second);
+}
+
+// a body on a part of a supply net, joined to the port by resistors, is on the supply
+void Checker::check_bodies()
+{
+    for (const auto& [element, node] : bodies_) {
+        std::string group = root(lower(node));
+        auto port = std::find_if(subckt_.ports.begin(), subckt_.ports.end(),
+                                 [&](const std::string& name) { return root(lower(name)) == group; });
+        if (port == subckt_.ports.end())
+            fail("CC-145", element->line,
+                 "the body of device " + element->name + " is on " + node
+                     + ", which is no port of the cell and no part of one");
+        if (!is_supply(*port))
+            fail("CC-145", element->line,
+                 "the body of device " + element->name + " is on " + node + ", a part of the signal port " + *port
+                     + ", not of a supply");
     }
 }
 
@@ -283,21 +373,48 @@ void Checker::check_model(const netlist::Element& element, const netlist::Librar
     }
 }
 
-// A capacitor carries no direct current, so only device terminals count. An undriven gate is named before
-// the one-terminal rule, which a single gate also breaks.
+// A capacitor carries no direct current, so only device terminals count. The parts of a net that resistors
+// join count as one net. An undriven gate is named before the one-terminal rule, which a single gate also
+// breaks.
 void Checker::check_nets()
 {
+    std::map<std::string, std::vector<std::string>> groups;
+    std::vector<std::string> roots;
     for (const auto& key : order_) {
-        const Net& entry = nets_.at(key);
-        if (is_port(entry.name))
+        auto& members = groups[root(key)];
+        if (members.empty())
+            roots.push_back(root(key));
+        members.push_back(key);
+    }
+
+    for (const auto& group : roots) {
+        const auto& members = groups.at(group);
+        if (std::any_of(members.begin(), members.end(), [&](const std::string& key) { return is_port(nets_.at(key).name); }))
             continue;
 
+        Net entry;
+        entry.name = nets_.at(members.front()).name;
+        std::vector<std::string> parts;
+        for (const auto& key : members) {
+            const Net& part = nets_.at(key);
+            entry.terminals.insert(entry.terminals.end(), part.terminals.begin(), part.terminals.end());
+            entry.capacitors.insert(entry.capacitors.end(), part.capacitors.begin(), part.capacitors.end());
+            entry.resistors.insert(entry.resistors.end(), part.resistors.begin(), part.resistors.end());
+            if (key != members.front())
+                parts.push_back(part.name);
+        }
+        std::string label = "internal net " + entry.name;
+        if (!parts.empty())
+            label += " (with " + joined(parts) + ", joined by resistors)";
+
         if (entry.terminals.empty()) {
+            if (entry.capacitors.empty())
+                fail("CC-146", entry.resistors.front()->line, label + " is on resistors only and on no device");
             std::vector<std::string> names;
             for (const auto* capacitor : entry.capacitors)
                 names.push_back(capacitor->name);
             fail("CC-146", entry.capacitors.front()->line,
-                 "internal net " + entry.name + " is on capacitors only (" + joined(names) + ") and on no device");
+                 label + " is on capacitors only (" + joined(names) + ") and on no device");
         }
 
         std::vector<std::string> gates;
@@ -306,13 +423,13 @@ void Checker::check_nets()
                 gates.push_back(terminal.device->name);
         if (gates.size() == entry.terminals.size())
             fail("CC-147", entry.terminals.front().device->line,
-                 "internal net " + entry.name + " is on the " + (gates.size() == 1 ? "gate of " : "gates of ")
-                     + joined(gates) + " only, so nothing drives it");
+                 label + " is on the " + (gates.size() == 1 ? "gate of " : "gates of ") + joined(gates)
+                     + " only, so nothing drives it");
 
         if (entry.terminals.size() == 1) {
             const Terminal& only = entry.terminals.front();
             fail("CC-146", only.device->line,
-                 "internal net " + entry.name + " has one terminal, the " + only.role + " of " + only.device->name);
+                 label + " has one terminal, the " + only.role + " of " + only.device->name);
         }
     }
 }
