@@ -26,6 +26,10 @@ const std::map<std::string, std::vector<std::string>> kPorts = {
     {"ifk_ll__dlclkrp_1", {"CLK", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "GCLK"}},
     {"sky130_fd_sc_hd__dlclkp_1", {"CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"}},
     {"sky130_fd_sc_hd__sdlclkp_1", {"CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"}},
+    {"sky130_fd_sc_hd__dlxtp_1", {"D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"}},
+    {"sky130_fd_sc_hd__dlxtn_1", {"D", "GATE_N", "VGND", "VNB", "VPB", "VPWR", "Q"}},
+    {"sky130_fd_sc_hd__dlrtp_1", {"D", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}},
+    {"sky130_fd_sc_hd__dlrtn_1", {"D", "GATE_N", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}},
 };
 
 // the checks that cellchar liberty makes of every cell before its first job: read, bind, require_liberty
