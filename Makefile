@@ -15,6 +15,7 @@ LIMITS := signoff/ifk_ll.limits.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 
 MAGS := $(CELLS:%=build/mag/%.mag)
+NETS := $(CELLS:%=build/mag/%.nets)
 GDSS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -27,6 +28,20 @@ KIT_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 COMPARE := build/compare
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_LIBS := $(CORNERS:%=$(COMPARE)/kit__%.lib)
+
+# the leakage study: every cell beside the kit cells of the Cells table, on three netlists each
+PEXCHECK := $(CMAKE_BUILD)/cellchar/pexcheck
+PEX := build/pex
+KIT_MAG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+STUDY_KIT_CELLS := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlrtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlrtn_1 \
+	sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_1
+STUDY_CELLS := $(CELLS) $(STUDY_KIT_CELLS)
+STUDY_NETLISTS := $(foreach cell,$(STUDY_CELLS),$(PEX)/$(cell).merged.spice $(PEX)/$(cell).off.spice \
+	build/extracted/$(cell).spice)
+STUDY_DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char) \
+	$(foreach cell,$(STUDY_KIT_CELLS),benches/kit/$(cell)/$(cell).char)
+LEAKAGE := doc/leakage
+PEX_ONE := ifk_ll__dlrtp_1
 
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := ifk_ll_regbank
@@ -43,7 +58,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib compare block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib compare leakage leakage-picture pex-one block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
 
 all: tools cells lib block
 
@@ -55,7 +70,7 @@ $(CMAKE_BUILD)/Makefile:
 $(CELLGEN): $(CMAKE_BUILD)/Makefile FORCE
 	cmake --build $(CMAKE_BUILD) -j$(NPROC)
 
-$(CELLCHAR): $(CELLGEN)
+$(CELLCHAR) $(PEXCHECK): $(CELLGEN)
 
 tools: $(CELLGEN)
 
@@ -65,9 +80,10 @@ unit: tools
 # cells
 cells: $(MAGS) $(GDSS) $(LEFS)
 
-build/mag/%.mag: cells/$$*/$$*.spice cells/$$*/$$*.layout $(CELLGEN) $(TECH_FILES)
+build/mag/%.mag build/mag/%.nets: cells/$$*/$$*.spice cells/$$*/$$*.layout $(CELLGEN) $(TECH_FILES)
 	@mkdir -p $(@D)
-	$(CELLGEN) --cell $* --schematic cells/$*/$*.spice --layout cells/$*/$*.layout --out $@
+	$(CELLGEN) --cell $* --schematic cells/$*/$*.spice --layout cells/$*/$*.layout --out build/mag/$*.mag \
+		--nets build/mag/$*.nets
 
 # Magic's rc file quits with status 0 when the technology fails to load, so
 # both views are removed first and tested for afterwards.
@@ -100,7 +116,7 @@ $(VERILOG): build/lib/ifk_ll__tt_025C_1v80.lib $(foreach cell,$(CELLS),cells/$(c
 	$(CELLCHAR) verilog --lib build/lib/ifk_ll__tt_025C_1v80.lib --out $@ $(CELLS)
 
 # the kit's cells are extracted from its own .mag where it lies, and never copied
-$(KIT_EXTRACTED): $(SIGNOFF_CONFIG)
+$(sort $(KIT_EXTRACTED) $(STUDY_KIT_CELLS:%=build/extracted/%.spice)): $(SIGNOFF_CONFIG)
 	signoff extract $(SIGNOFF_CONFIG) $(basename $(notdir $@))
 
 compare: $(KIT_LIBS)
@@ -108,6 +124,45 @@ compare: $(KIT_LIBS)
 $(KIT_LIBS) &: $(KIT_EXTRACTED) $(foreach cell,$(KIT_CELLS),benches/kit/$(cell)/$(cell).char) $(CELLCHAR) $(LIMITS)
 	$(CELLCHAR) liberty --limits $(LIMITS) --out $(COMPARE) --cells benches/kit --lef $(KIT_LEF) --library kit \
 		--work $(COMPARE)/char -j $(NPROC) $(KIT_CELLS)
+
+# the study's own extraction (magic/pex.tcl), CELL, .mag, internal nets or empty, folder
+pex_extract = mkdir -p $(4) build/log && CELL=$(1) PEX_MAG=$(2) PEX_NETS=$(3) PEX_OUT=$(4) $(MAGIC) magic/pex.tcl \
+	</dev/null >build/log/$(1).pex.log 2>&1 || { sed -n '/Loading "magic\/pex.tcl"/,$$p' build/log/$(1).pex.log; exit 1; }
+
+$(PEX)/%.off.spice $(PEX)/%.on.spice: build/mag/%.mag build/mag/%.nets magic/pex.tcl
+	@$(call pex_extract,$*,build/mag/$*.mag,build/mag/$*.nets,$(PEX))
+
+$(PEX)/sky130_fd_sc_hd__%.off.spice $(PEX)/sky130_fd_sc_hd__%.on.spice: $(KIT_MAG)/sky130_fd_sc_hd__%.mag magic/pex.tcl
+	@$(call pex_extract,sky130_fd_sc_hd__$*,$<,,$(PEX))
+
+# the raw extresist-on netlists stay, because their rejection is a result of the study
+.SECONDARY: $(STUDY_CELLS:%=$(PEX)/%.on.spice)
+
+# the extresist-on netlist takes its areas from the extresist-off one, and pexcheck judges the result
+$(PEX)/%.merged.spice: $(PEX)/%.on.spice $(PEX)/%.off.spice $(PEXCHECK)
+	$(PEXCHECK) merge --on $(PEX)/$*.on.spice --off $(PEX)/$*.off.spice --out $@ --summary $(PEX)/$*.merge.csv
+
+leakage: $(STUDY_NETLISTS) $(STUDY_DESCRIPTIONS) $(CELLCHAR) benches/leakage/corners.toml benches/leakage/tables.py
+	@mkdir -p $(LEAKAGE)
+	$(CELLCHAR) leakage-study --corners benches/leakage/corners.toml --out $(LEAKAGE) --work build/leakage -j $(NPROC) \
+		--netlist on=$(PEX)/{cell}.merged.spice --netlist off=$(PEX)/{cell}.off.spice \
+		--netlist signoff=build/extracted/{cell}.spice $(STUDY_CELLS)
+	{ echo "# devices of each raw extresist-on netlist with a zero, missing or suffixed area, from pexcheck merge"; \
+		echo "cell,devices,zeroed_devices,junction_area_um2"; \
+		cat $(STUDY_CELLS:%=$(PEX)/%.merge.csv); } >$(LEAKAGE)/rejection.csv
+	python3 benches/leakage/tables.py $(LEAKAGE) --out $(LEAKAGE)/tables.rst
+
+# picture of the cells' means beside the kit cells', from the raw tables
+leakage-picture:
+	python3 benches/leakage/tables.py $(LEAKAGE) --picture --out build/leakage/leakage.svg
+
+# one cell through the study's extraction and pexcheck, always run again; the zero-area fault's command
+pex-one: build/mag/$(PEX_ONE).mag build/mag/$(PEX_ONE).nets $(PEXCHECK)
+	rm -rf build/pex-one
+	@$(call pex_extract,$(PEX_ONE),build/mag/$(PEX_ONE).mag,build/mag/$(PEX_ONE).nets,build/pex-one)
+	$(PEXCHECK) check build/pex-one/$(PEX_ONE).off.spice
+	$(PEXCHECK) merge --on build/pex-one/$(PEX_ONE).on.spice --off build/pex-one/$(PEX_ONE).off.spice \
+		--out build/pex-one/$(PEX_ONE).merged.spice
 
 lib-update: lib
 	mkdir -p lib verilog
@@ -165,6 +220,7 @@ check:
 	@$(call stage,unit,$(MAKE) --no-print-directory unit)
 	@$(call stage,cells,$(MAKE) --no-print-directory cells)
 	@$(call stage,characterisation,$(MAKE) --no-print-directory lib)
+	@$(call stage,leakage,$(MAKE) --no-print-directory leakage)
 	@$(call stage,block,$(MAKE) --no-print-directory block)
 	@$(call stage,test-block,$(MAKE) --no-print-directory test-block)
 	@$(call stage,test-models,$(MAKE) --no-print-directory test-models)

@@ -29,23 +29,26 @@ Each cell has its schematic (`cells/CELL/CELL.spice`), its layout file (`cells/C
 
 The cells are placed and routed in a small block, ifk_ll_regbank (block/), a latch register bank of four 8-bit words behind the kit's clock gates and a shadow word behind ifk_ll__dlclkn_1, a cleared word behind ifk_ll__dlclkrp_1, with kit cells for decode and the read multiplexer. OpenROAD-flow-scripts builds it on the sky130hd platform with the library's LEF, GDS and typical Liberty added, and signoff's routed check runs DRC and LVS on its final GDS. Its figures and the routing violations by iteration are in doc/block.rst.
 
-The cells' figures, with their size, timing and leakage against the kit's cells and the CI stage times, are in doc/cells.rst. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, the generator is described in doc/cellgen.rst and the characteriser in doc/cellchar.rst.
+The cells' figures, with their size, timing and leakage against the kit's cells and the CI stage times, are in doc/cells.rst. The leakage study, every cell's sleep leakage beside the kit cells of the same function at three corners and on three extractions, is doc/leakage.rst, with its raw tables in doc/leakage/. The project's table of design-review findings and the tests that cover them is doc/design_review.rst, the generator is described in doc/cellgen.rst and the characteriser in doc/cellchar.rst.
 
 ## Building
 
     make
     make check
 
-`make` builds the C++ tools with CMake, writes each cell's .mag, GDS and LEF under build/, extracts each cell with `signoff extract`, characterises it into build/lib and build/verilog, and places and routes the block in build/block. `make check` also runs the unit tests, the block's bench, the views test, the checks of the committed timing views and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
+`make` builds the C++ tools with CMake, writes each cell's .mag, GDS and LEF under build/, extracts each cell with `signoff extract`, characterises it into build/lib and build/verilog, and places and routes the block in build/block. `make check` also runs the unit tests, the leakage study, the block's bench, the views test, the checks of the committed timing views and the whole sign-off, and then prints signoff/pending. Each stage prints its wall time (`stage cells: 12 s`).
 
 | target | result |
 |---|---|
 | `all` | the tools, the cells and the timing views |
-| `tools` | build/cmake, with build/cmake/cellgen/cellgen and build/cmake/cellchar/cellchar |
+| `tools` | build/cmake, with build/cmake/cellgen/cellgen, build/cmake/cellchar/cellchar and build/cmake/cellchar/pexcheck |
 | `unit` | the unit tests through ctest: the Catch2 cases, and the route report's and the mid-pulse bench's unittest cases |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
 | `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
 | `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
+| `leakage` | the leakage study: every cell and the kit cells of `STUDY_KIT_CELLS` extracted by magic/pex.tcl into build/pex, checked and merged by pexcheck, and solved by `cellchar leakage-study` at the corners of benches/leakage/corners.toml, writing the raw tables in doc/leakage/ |
+| `leakage-picture` | build/leakage/leakage.svg, each cell's mean sleep leakage beside its kit cell's at the three corners, drawn from doc/leakage/ |
+| `pex-one` | ifk_ll__dlrtp_1 alone through magic/pex.tcl and pexcheck in build/pex-one, the command of the zero-area fault |
 | `compare` | build/compare/kit__CORNER.lib, the kit cells of `KIT_CELLS` extracted by `signoff extract` and characterised by cellchar from their descriptions in benches/kit/, for the comparison tables |
 | `block` | ifk_ll_regbank through OpenROAD-flow-scripts in build/block, from the views just built, and build/block/route_report.txt with the detailed-routing violations by iteration |
 | `block-picture` | build/block/ifk_ll_regbank.png, drawn from the block's final GDS with KLayout's Python module |
@@ -53,7 +56,7 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
 | `test-views` | magic/views.tcl must reject an empty and a missing .mag |
 | `test-models` | the committed specify values against the typical Liberty, and every leakage state against an operating point in a deck of its own |
 | `signoff` | `signoff run signoff/ifk_ll.toml` |
-| `check` | all of the above but the picture, in that order |
+| `check` | `tools`, `unit`, `cells`, `lib`, `leakage`, `block`, `test-block`, `test-models`, `test-views` and `signoff`, in that order, each with its wall time, and then signoff/pending |
 | `lef-update` | copies build/lef/*.lef to lef/ |
 | `lib-update` | copies build/lib/*.lib to lib/ and build/verilog/ifk_ll.v to verilog/ |
 | `clean` | removes build/ |
@@ -67,7 +70,7 @@ CI runs `.ci/run`, which installs the Debian packages and calls `make check`.
 | CMake and g++ 12 | the C++ tools, built as C++17 |
 | Boost Graph | the router of `cellgen` |
 | Catch2 3 | unit tests, from Debian's catch2 package |
-| Magic 8.3 | GDS and LEF from the .mag, and extraction |
+| Magic 8.3 | GDS and LEF from the .mag, and the leakage study's extraction (magic/pex.tcl) |
 | Netgen | LVS |
 | KLayout | DRC |
 | ngspice | simulation, the characterisation by cellchar and the mid-pulse bench of ifk_ll__dlclkrp_1 |
