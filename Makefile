@@ -87,7 +87,7 @@ build/mag/%.mag build/mag/%.nets: cells/$$*/$$*.spice cells/$$*/$$*.layout $(CEL
 
 # Magic's rc file quits with status 0 when the technology fails to load, so
 # both views are removed first and tested for afterwards.
-build/gds/%.gds build/lef/%.lef: build/mag/%.mag magic/views.tcl
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag magic/views.tcl magic/load.tcl
 	@mkdir -p build/log
 	@rm -f build/gds/$*.gds build/lef/$*.lef
 	CELL=$* $(MAGIC) magic/views.tcl </dev/null >build/log/$*.views.log 2>&1 \
@@ -129,10 +129,11 @@ $(KIT_LIBS) &: $(KIT_EXTRACTED) $(foreach cell,$(KIT_CELLS),benches/kit/$(cell)/
 pex_extract = mkdir -p $(4) build/log && CELL=$(1) PEX_MAG=$(2) PEX_NETS=$(3) PEX_OUT=$(4) $(MAGIC) magic/pex.tcl \
 	</dev/null >build/log/$(1).pex.log 2>&1 || { sed -n '/Loading "magic\/pex.tcl"/,$$p' build/log/$(1).pex.log; exit 1; }
 
-$(PEX)/%.off.spice $(PEX)/%.on.spice: build/mag/%.mag build/mag/%.nets magic/pex.tcl
+$(PEX)/%.off.spice $(PEX)/%.on.spice: build/mag/%.mag build/mag/%.nets magic/pex.tcl magic/load.tcl
 	@$(call pex_extract,$*,build/mag/$*.mag,build/mag/$*.nets,$(PEX))
 
-$(PEX)/sky130_fd_sc_hd__%.off.spice $(PEX)/sky130_fd_sc_hd__%.on.spice: $(KIT_MAG)/sky130_fd_sc_hd__%.mag magic/pex.tcl
+$(PEX)/sky130_fd_sc_hd__%.off.spice $(PEX)/sky130_fd_sc_hd__%.on.spice: $(KIT_MAG)/sky130_fd_sc_hd__%.mag magic/pex.tcl \
+		magic/load.tcl
 	@$(call pex_extract,sky130_fd_sc_hd__$*,$<,,$(PEX))
 
 # the raw extresist-on netlists stay, because their rejection is a result of the study

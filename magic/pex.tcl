@@ -23,16 +23,7 @@
 
 set SUB 0
 
-proc has_paint {} {
-    select top cell
-    set bounds [box values]
-    select clear
-    box values {*}$bounds
-    select area
-    set layers [lindex [what -list] 0]
-    select clear
-    return [expr {[llength $layers] > 0}]
-}
+source [file join [file dirname [info script]] load.tcl]
 
 proc require_netlist {path cell} {
     if {![file isfile $path] || [file size $path] == 0} {
@@ -71,20 +62,7 @@ proc label_nets {path} {
 }
 
 proc extract_cell {cell mag nets out} {
-    # load creates an empty cell when the file is missing, so test first
-    if {![file isfile $mag]} {
-        error "$mag is missing"
-    }
-    if {[file rootname [file tail $mag]] ne $cell} {
-        error "$mag does not hold a cell named $cell"
-    }
-    load [file rootname $mag] -dereference
-    if {[cellname list self] ne $cell} {
-        error "Magic loaded [cellname list self] from $mag"
-    }
-    if {![has_paint]} {
-        error "$mag has no paint (an empty cell, or a header that Magic rejected)"
-    }
+    load_cell $cell $mag
 
     # the flattened copy takes the cell's name in memory only; nothing is saved
     set flat ${cell}_pex_flat

@@ -1,13 +1,4 @@
-proc has_paint {} {
-    select top cell
-    set bounds [box values]
-    select clear
-    box values {*}$bounds
-    select area
-    set layers [lindex [what -list] 0]
-    select clear
-    return [expr {[llength $layers] > 0}]
-}
+source [file join [file dirname [info script]] load.tcl]
 
 # generator named on the first line
 proc stamp_lef {path cell source} {
@@ -22,20 +13,7 @@ proc stamp_lef {path cell source} {
 }
 
 proc write_views {cell mag gds lef} {
-    # load creates an empty cell when the file is missing, so test first
-    if {![file isfile $mag]} {
-        error "$mag is missing"
-    }
-    if {[file rootname [file tail $mag]] ne $cell} {
-        error "$mag does not hold a cell named $cell"
-    }
-    load [file rootname $mag] -dereference
-    if {[cellname list self] ne $cell} {
-        error "Magic loaded [cellname list self] from $mag"
-    }
-    if {![has_paint]} {
-        error "$mag has no paint (an empty cell, or a header that Magic rejected)"
-    }
+    load_cell $cell $mag
 
     file mkdir [file dirname $gds] [file dirname $lef]
     gds write $gds
