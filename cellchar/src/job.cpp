@@ -537,6 +537,18 @@ double least_of(const std::vector<double>& values)
     return *std::min_element(values.begin(), values.end());
 }
 
+double hold_power(const Description& description, const LeakageState& state, const std::vector<double>& currents,
+                  double vdd)
+{
+    std::map<std::string, int> level;
+    for (const auto& assignment : state.inputs)
+        level[assignment.pin] = assignment.level;
+    double power = -vdd * currents.at(0);
+    for (std::size_t k = 0; k < description.inputs.size(); ++k)
+        power -= level.at(description.inputs[k]) * vdd * currents.at(1 + k);
+    return power;
+}
+
 void check_hold(const Job& job, const HoldFigure& hold, const std::vector<LeakageFigure>& leakages)
 {
     auto state = std::find_if(leakages.begin(), leakages.end(),
@@ -861,12 +873,7 @@ CellResults parse_results(const Job& job, const std::string& log)
     for (const auto& hold : description.holds) {
         const auto& state = description.leakages.at(hold.state);
         const auto& values = take("hold", 1 + description.inputs.size() + state.nodes.size());
-        std::map<std::string, int> level;
-        for (const auto& assignment : state.inputs)
-            level[assignment.pin] = assignment.level;
-        double power = -vdd * values[0];
-        for (std::size_t k = 0; k < description.inputs.size(); ++k)
-            power -= level.at(description.inputs[k]) * vdd * values[1 + k];
+        double power = hold_power(description, state, values, vdd);
         for (std::size_t k = 0; k < state.nodes.size(); ++k) {
             double volts = values[1 + description.inputs.size() + k];
             if (std::fabs(volts - state.nodes[k].second * vdd) > timing.rail_margin * vdd)

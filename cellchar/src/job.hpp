@@ -122,6 +122,11 @@ struct CellResults {
     int transients = 0;
 };
 
+// A hold's power from the mean currents of its supply and then of its inputs in port order, each input at
+// its level in the state. The ground source carries the same current at 0 V and adds nothing.
+double hold_power(const Description& description, const LeakageState& state, const std::vector<double>& currents,
+                  double vdd);
+
 // the hold state's power against the operating point of the same state, within the tolerance; fails naming
 // the cell, the state and both figures
 void check_hold(const Job& job, const HoldFigure& hold, const std::vector<LeakageFigure>& leakages);

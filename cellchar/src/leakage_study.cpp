@@ -577,12 +577,7 @@ std::vector<HoldFigure> parse_hold_log(const std::string& log, const std::vector
         if (figures[index])
             fail("the hold of " + description.cell + " was printed twice");
 
-        std::map<std::string, int> level;
-        for (const auto& assignment : state.inputs)
-            level[assignment.pin] = assignment.level;
-        double power = -vdd * values[0];
-        for (std::size_t k = 0; k < description.inputs.size(); ++k)
-            power -= level.at(description.inputs[k]) * vdd * values[1 + k];
+        double power = hold_power(description, state, values, vdd);
         for (std::size_t k = 0; k < state.nodes.size(); ++k) {
             double volts = values[1 + description.inputs.size() + k];
             double target = state.nodes[k].second * vdd;
