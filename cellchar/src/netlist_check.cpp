@@ -1,13 +1,13 @@
 #include "netlist_check.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <filesystem>
 #include <map>
 #include <set>
 
 #include "error.hpp"
 #include "log_text.hpp"
+#include "pexcheck.hpp"
 
 namespace cellchar {
 
@@ -87,18 +87,6 @@ struct Net {
     std::vector<const netlist::Element*> capacitors;
     std::vector<const netlist::Element*> resistors;
 };
-
-// Magic's extresist splits a net into NET, NET.tN at device terminals and NET.nN between its resistors
-std::string base_name(const std::string& net)
-{
-    std::size_t dot = net.rfind('.');
-    if (dot == std::string::npos || dot + 2 >= net.size() || (net[dot + 1] != 't' && net[dot + 1] != 'n'))
-        return lower(net);
-    for (std::size_t k = dot + 2; k < net.size(); ++k)
-        if (!std::isdigit(static_cast<unsigned char>(net[k])))
-            return lower(net);
-    return lower(net.substr(0, dot));
-}
 
 class Checker {
 public:
@@ -308,7 +296,7 @@ void Checker::check_resistor(const netlist::Element& element)
              "resistor " + element.name + " has " + element.value + " ohm, and it must be above zero");
     const std::string& first = element.nodes.at(0);
     const std::string& second = element.nodes.at(1);
-    if (base_name(first) != base_name(second))
+    if (lower(base_net(first)) != lower(base_net(second)))
         fail("CC-142", element.line,
              "resistor " + element.name + " joins " + first + " and " + second
                  + ", two nets, where extresist joins only the parts of one (NET, NET.tN, NET.nN)");
