@@ -657,9 +657,10 @@ int run_leakage_study(const StudyOptions& options)
                 holders.push_back({&loaded.description, loaded.netlist});
         }
 
-    // each corner's solve and its holds, as tasks of their own
+    // Each corner's solve and its holds are tasks of their own, every solve queued before any hold: a solve
+    // takes about five times as long, and one left for last would run alone.
     std::vector<CornerRun> runs(corners.size());
-    std::vector<std::function<void()>> tasks;
+    std::vector<std::function<void()>> tasks, holds;
     for (std::size_t c = 0; c < corners.size(); ++c) {
         std::string folder = (fs::path(work) / corners[c].name).string();
         tasks.push_back([&, c, folder] {
@@ -678,7 +679,7 @@ int run_leakage_study(const StudyOptions& options)
             }
             runs[c].solve_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
         });
-        tasks.push_back([&, c, folder] {
+        holds.push_back([&, c, folder] {
             auto begun = std::chrono::steady_clock::now();
             std::string hold_folder = folder + "/hold";
             try {
@@ -691,6 +692,7 @@ int run_leakage_study(const StudyOptions& options)
             runs[c].hold_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begun).count();
         });
     }
+    tasks.insert(tasks.end(), holds.begin(), holds.end());
     run_tasks(tasks, options.workers);
 
     bool failed = false;
