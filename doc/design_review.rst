@@ -3,7 +3,7 @@ Design review
 
 The design review of the architecture looked for failures in ordinary operation, at limits and on errors, and in the CI time budget. Each of its findings is listed here under its own identifier (R1 to R9), with its fix and the test or run that covers it.
 
-Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells. The characteriser's parts are covered below by its ctest cases (cellchar_test) and by every characterisation run. The parts that wait for the leakage bench are listed as ``plan:review-R4`` to ``plan:review-R7`` in signoff/pending and move into this table as they are written.
+Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of the cells. They are covered below by the ctest cases of cellchar (cellchar_test), by every characterisation run and by every run of the leakage study (doc/leakage.rst).
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +33,12 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
      - One ngspice process per cell and corner, constraint searches seeded from the neighbouring grid point, faults that rebuild only their own cell, one model load per corner in the leakage study, and stage budgets with lines for installation and margin.
-     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. The icg_swap fault draws only ifk_ll__dlclkn_1 again, and took 9.5 s of a 48 s sign-off stage in the CI run of 96412c8. Later part for the leakage study and the zero-area fault (``plan:review-R4``).
+     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. The icg_swap fault draws only ifk_ll__dlclkn_1 again, and took 9.5 s of a 48 s sign-off stage in the CI run of 96412c8. The leakage study loads the models once a corner for all of its 108 states and once more for the corner's holds, and prints its own stage time (``stage leakage``). The zero-area fault extracts one cell again and runs pexcheck on it, without rebuilding the library.
    * - R5
      - medium
      - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
      - gmin is 1e-17 S in every leakage simulation and in ``[spice] options`` of the sign-off configuration, and each result must move by less than 1% at 1e-18 S.
-     - The gmin check of every characterisation run (a state that moves by 1% or more fails it) and the cellchar case "a figure that moves just past 1% at the smaller gmin fails and one just under passes in both directions". The leakage bench's own check comes with the bench (``plan:review-R5``).
+     - The gmin check of every characterisation run and of every run of the leakage study (a state that moves by 1% or more fails it), and the cellchar cases "a figure that moves just past 1% at the smaller gmin fails and one just under passes in both directions" and "the study's solve fails a figure that moves by exactly 1% at gmin 1e-18 S and passes one just under".
    * - R6
      - medium
      - A removal time of 0.18 ps on dlrtp_1, found with a 1 ps bisection step, lies outside the window in which signoff requires the cell to work at the value and fail 30% short of it.
@@ -48,12 +48,12 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - medium
      - The leakage hand check compared one inverter's figure with the sum of both devices' off currents. Only one device is off in each input state, so a correct mean fails and a bench with its states swapped passes.
      - Each input state is compared with the off current of the one device that is off in it, and the mean with the average of the two.
-     - The hand check of the leakage bench at 25 degC, where the two off currents differ by a factor of about 58. Later part (``plan:review-R7``).
+     - The cellchar case "the inverter's two sleep states each match the off current of the one device off in them", at tt_025C_1v80 with W = 0.42 um and L = 0.15 um, where the two off currents (30.7 fA and 2.25 pA) differ by a factor of 73. Its cases on the comparison alone fail a state 5.1% from its device and a bench with its states swapped.
    * - R8
      - medium
      - dlclkrp_1 with CLK stopped low and GATE = 1 holds EN = 1. Listed as a sleep state, it would put an enabled state into the figure of merit and into the Liberty ``when`` list.
      - The sleep states of an ICG are the opaque phase with GATE at 0 and 1 and the transparent phase with GATE at 0, and each is checked to hold EN = 0.
-     - cellchar refuses a clock gate's leakage line that does not give its enable node the level 0 (case "a clock gate's sleep state that claims EN = 1 is refused before any simulation"). Every sleep-state solve checks the enable node at 0, and a line claiming EN = 0 in a state where ifk_ll__dlclkn_1 holds EN = 1 fails (case "a sleep state written as EN = 0 that the real cell holds at EN = 1 fails the state check"). ``make test-models`` solves every Liberty ``when`` state of a clock gate again with its enable node checked at 0. The leakage study repeats the check on its own netlists when it is written.
+     - cellchar refuses a clock gate's leakage line that does not give its enable node the level 0 (case "a clock gate's sleep state that claims EN = 1 is refused before any simulation"). Every sleep-state solve checks the enable node at 0, and a line claiming EN = 0 in a state where ifk_ll__dlclkn_1 holds EN = 1 fails (case "a sleep state written as EN = 0 that the real cell holds at EN = 1 fails the state check"). ``make test-models`` solves every Liberty ``when`` state of a clock gate again with its enable node checked at 0. The leakage study checks the enable node at 0 in every sleep state of the four clock gates (two of the library, two of the kit) on all three of its netlists, and its cellchar case "a clock gate state claimed at EN = 0 that the pex-form cell holds at EN = 1 fails naming the state" runs on the study's own extraction of ifk_ll__dlclkn_1.
    * - R9
      - low
      - A generator note on the first line of a .mag makes Magic refuse the header and create an empty cell, from which GDS and LEF would be written without an error.
