@@ -42,7 +42,7 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
 |---|---|
 | `all` | the tools, the cells and the timing views |
 | `tools` | build/cmake, with build/cmake/cellgen/cellgen, build/cmake/cellchar/cellchar and build/cmake/cellchar/pexcheck |
-| `unit` | the unit tests through ctest: the Catch2 cases, and the route report's and the mid-pulse bench's unittest cases |
+| `unit` | the unit tests through ctest: the Catch2 cases, the route report's, the mid-pulse bench's and the leakage tables' unittest cases, and magic/pex.tcl on a generated buffer and on the inputs it must refuse |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
 | `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
 | `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
