@@ -33,7 +33,7 @@ Findings R2 to R8 concern the characteriser, the leakage bench and the sizing of
      - high
      - Ten cells at two corners on 2 cores need about 20,000 transients and 256 model loads, about 30 min against a 15 min budget. Fault runs that rebuild the library would also fall inside the sign-off stage.
      - One ngspice process per cell and corner, constraint searches seeded from the neighbouring grid point, faults that rebuild only their own cell, one model load per corner in the leakage study, and stage budgets with lines for installation and margin.
-     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. The icg_swap fault draws only ifk_ll__dlclkn_1 again, and took 9.5 s of a 48 s sign-off stage in the CI run of 96412c8. The leakage study loads the models once a corner for all of its 108 states and once more for the corner's holds, and prints its own stage time (``stage leakage``). The zero-area fault extracts one cell again and runs pexcheck on it, without rebuilding the library.
+     - The stage times that ``make check`` prints in every CI run, the characterisation stage among them (doc/cells.rst). A stage over its budget is a row in signoff/pending. The icg_swap fault draws only ifk_ll__dlclkn_1 again, and took 9.5 s of a 48 s sign-off stage in the CI run of 96412c8. The leakage study loads the models once a corner for all of its 108 states and once more for the corner's holds, and prints its own stage time (``stage leakage``). The zero-area fault extracts one cell again and runs pexcheck on it, without rebuilding the library. In the clean-clone CI run of 27ce763 the leakage stage took 186 s of its 4 minutes and the sign-off stage 76 s with its three faults, of which the faults check took 22 s.
    * - R5
      - medium
      - The off current of nfet_01v8 at L = 0.18 um and 25 degC (13 fA) moves by 12.5% between gmin 1e-15 S and 1e-18 S, so a leakage figure at 1e-15 S partly reads gmin.
