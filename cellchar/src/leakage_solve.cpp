@@ -56,20 +56,12 @@ std::string ground_of(const SleepState& state)
 
 std::string net_of(const SleepState& state, const std::string& port)
 {
-    if (port == "VPWR" || port == "VPB")
-        return supply_of(state);
-    if (port == "VGND" || port == "VNB")
-        return ground_of(state);
-    return lower(port) + tag(state);
+    return sleep_net(port, state.index);
 }
 
-// a listed node is the instance's own net when it is a port, otherwise a net inside the instance
 std::string probe_of(const SleepState& state, const std::string& node)
 {
-    const auto& ports = description_of(state).ports;
-    if (std::find(ports.begin(), ports.end(), node) != ports.end())
-        return net_of(state, node);
-    return instance_of(state) + "." + lower(node);
+    return sleep_probe(description_of(state), node, state.index);
 }
 
 std::string naming(const SleepState& state)
@@ -390,6 +382,25 @@ double DeviceCurrents::gate() const
 bool DeviceCurrents::off() const
 {
     return std::max(vgs, vgs - vds) < vth;
+}
+
+std::string sleep_net(const std::string& port, std::size_t index)
+{
+    std::string tag = "_" + std::to_string(index);
+    if (port == "VPWR" || port == "VPB")
+        return "vpwr" + tag;
+    if (port == "VGND" || port == "VNB")
+        return "vgnd" + tag;
+    return lower(port) + tag;
+}
+
+// a listed node is the instance's own net when it is a port, otherwise a net inside the instance
+std::string sleep_probe(const Description& description, const std::string& node, std::size_t index)
+{
+    const auto& ports = description.ports;
+    if (std::find(ports.begin(), ports.end(), node) != ports.end())
+        return sleep_net(node, index);
+    return "x" + std::to_string(index) + "." + lower(node);
 }
 
 std::vector<SleepState> sleep_states(const std::vector<SleepCell>& cells)

@@ -85,6 +85,11 @@ struct SleepState {
 
 std::vector<SleepState> sleep_states(const std::vector<SleepCell>& cells);
 
+// The net that instance INDEX of a deck gives a port (vpwr_3 for VPWR and VPB, d_3 for D), and the net that
+// a description's node names: the port's net, or the node inside instance xINDEX.
+std::string sleep_net(const std::string& port, std::size_t index);
+std::string sleep_probe(const Description& description, const std::string& node, std::size_t index);
+
 // starting voltages by net name as ngspice spells it (q_0, x0.m)
 using Seeds = std::map<std::string, double>;
 

@@ -79,23 +79,6 @@ std::string tag(std::size_t index)
     return "_" + std::to_string(index);
 }
 
-std::string hold_net(const std::string& port, std::size_t index)
-{
-    if (port == "VPWR" || port == "VPB")
-        return "vpwr" + tag(index);
-    if (port == "VGND" || port == "VNB")
-        return "vgnd" + tag(index);
-    return lower(port) + tag(index);
-}
-
-std::string hold_probe(const Description& description, const std::string& node, std::size_t index)
-{
-    const auto& ports = description.ports;
-    if (std::find(ports.begin(), ports.end(), node) != ports.end())
-        return hold_net(node, index);
-    return "x" + std::to_string(index) + "." + lower(node);
-}
-
 const HoldState& hold_of(const SleepCell& cell)
 {
     if (!cell.description || cell.description->holds.empty())
@@ -497,7 +480,7 @@ std::string hold_deck(const std::vector<SleepCell>& cells, const Corner& corner,
         }
         deck << "x" << index;
         for (const auto& port : description.ports)
-            deck << " " << hold_net(port, index);
+            deck << " " << sleep_net(port, index);
         deck << " " << description.cell << "\n";
         for (const auto& [pin, function] : description.functions)
             deck << "cload_" << lower(pin) << tag(index) << " " << lower(pin) << tag(index) << " 0 "
@@ -522,7 +505,7 @@ std::string hold_deck(const std::vector<SleepCell>& cells, const Corner& corner,
         const auto& nodes = description.leakages.at(hold_of(cells[index]).state).nodes;
         for (std::size_t k = 0; k < nodes.size(); ++k) {
             std::string name = "hn" + tag(index) + tag(k);
-            deck << "meas tran " << name << " find v(" << hold_probe(description, nodes[k].first, index)
+            deck << "meas tran " << name << " find v(" << sleep_probe(description, nodes[k].first, index)
                  << ") at=" << format_number(stop) << "\n";
             line += " $&" + name;
         }
