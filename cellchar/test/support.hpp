@@ -2,7 +2,11 @@
 
 #include <catch2/catch_test_macros.hpp>
 
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
+#include <string>
 
 #include "error.hpp"
 
@@ -17,4 +21,21 @@ cellchar::CharError call_error(Call call)
     }
     FAIL("no CharError");
     throw std::logic_error("unreachable");
+}
+
+// the kit's root, as cellchar finds it
+inline std::string pdk_root()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return root && *root ? root : "/opt/pdk";
+}
+
+// a whole file; a file that cannot be read fails the test case
+inline std::string read_text(const std::string& path)
+{
+    std::ifstream stream(path, std::ios::binary);
+    REQUIRE(stream);
+    std::ostringstream text;
+    text << stream.rdbuf();
+    return text.str();
 }

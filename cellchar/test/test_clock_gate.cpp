@@ -64,12 +64,6 @@ double constraint_of(const std::string& cell, const std::string& description)
     return outcome.results.constraints.at(0).value.values[0][0];
 }
 
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
-
 }  // namespace
 
 TEST_CASE("a GCLK pulse 85% or 89% as wide as CLK's fails every setup trial, and 91% passes near the latch's boundary",

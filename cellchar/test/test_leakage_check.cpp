@@ -30,12 +30,6 @@ cellchar::LeakageCell dlrtp_1()
     return {kCell, {"D", "GATE", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"}, {"Q"}, kNetlist, {}};
 }
 
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
-
 std::string models()
 {
     return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";

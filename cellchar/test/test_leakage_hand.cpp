@@ -236,12 +236,6 @@ double off_current(const netlist::Element& device, const cellchar::LeakageState&
     return read_current(cellchar::start_ngspice(text, folder.string(), "off", settings.spinit), folder.string());
 }
 
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
-
 cellchar::LeakageSettings kit_settings(const fs::path& folder)
 {
     cellchar::LeakageSettings settings;

@@ -37,12 +37,6 @@ SleepCell cell_of(const cellchar::Description& description)
     return {&description, kCases + "/" + description.cell + ".spice"};
 }
 
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
-
 cellchar::LeakageSettings settings(const std::string& name)
 {
     cellchar::LeakageSettings options;
@@ -52,15 +46,6 @@ cellchar::LeakageSettings settings(const std::string& name)
     options.folder = (fs::temp_directory_path() / ("cellchar_test_sleep_" + name)).string();
     fs::remove_all(options.folder);
     return options;
-}
-
-std::string read(const fs::path& path)
-{
-    std::ifstream file(path);
-    REQUIRE(file);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 // what the sleep_hold deck prints, with a line replaced or left out
@@ -280,7 +265,7 @@ TEST_CASE("a joint deck that does not converge sends every state to a deck of it
     auto options = settings("joint");
     auto figures = cellchar::solve_leakage({cell_of(hold), cell_of(seeded)}, options);
 
-    CHECK_FALSE(cellchar::op_converged(read(fs::path(options.folder) / "joint.log")));
+    CHECK_FALSE(cellchar::op_converged(read_text(fs::path(options.folder) / "joint.log")));
     REQUIRE(figures.size() == 2);
     REQUIRE(figures[0].size() == 4);
     const double expected[] = {3.24e-12, 6.48e-12, 5.04e-12, 8.28e-12};
@@ -305,8 +290,8 @@ TEST_CASE("a state whose lone point fails takes its figure from the second point
     fs::path folder = fs::path(options.folder) / "seeded" / "sleep_seeded_0";
 
     CHECK(figure.route == "seeded");
-    CHECK_FALSE(cellchar::op_converged(read(fs::path(options.folder) / "alone" / "sleep_seeded_0" / "alone.log")));
-    std::string deck = read(folder / "seeded.sp");
+    CHECK_FALSE(cellchar::op_converged(read_text(fs::path(options.folder) / "alone" / "sleep_seeded_0" / "alone.log")));
+    std::string deck = read_text(folder / "seeded.sp");
     CHECK_THAT(deck, !ContainsSubstring("rshunt"));
     CHECK_THAT(deck, ContainsSubstring("v(x0.k)=1.8"));
 
@@ -317,7 +302,7 @@ TEST_CASE("a state whose lone point fails takes its figure from the second point
     CHECK_THAT(figure.power, WithinRel(reference.power, 1e-5));
 
     // the shunted point that gave the seeds draws 3.24 fW more on each of VPWR and D
-    auto vectors = cellchar::parse_raw(read(folder / "shunt.raw"), folder.string());
+    auto vectors = cellchar::parse_raw(read_text(folder / "shunt.raw"), folder.string());
     double shunted = 0;
     for (const auto& [net, source] : {std::pair{"vpwr_0", "vvpwr_0"}, std::pair{"vgnd_0", "vvgnd_0"},
                                       std::pair{"d_0", "vin_d_0"}, std::pair{"gate_0", "vin_gate_0"}})
@@ -336,8 +321,8 @@ TEST_CASE("a state that no deck solves fails the run naming its cell and state a
     CHECK(error.id() == "CC-129");
     CHECK_THAT(error.what(), ContainsSubstring("sleep_float when \"D&!GATE&Q\"") && ContainsSubstring(options.folder));
     fs::path folder = fs::path(options.folder) / "seeded" / "sleep_float_0";
-    CHECK(cellchar::op_converged(read(folder / "shunt.log")));
-    CHECK_FALSE(cellchar::op_converged(read(folder / "seeded.log")));
+    CHECK(cellchar::op_converged(read_text(folder / "shunt.log")));
+    CHECK_FALSE(cellchar::op_converged(read_text(folder / "seeded.log")));
 }
 
 TEST_CASE("a state that settles at the other value fails the state check in a deck of its own naming it", "[sleep]")
@@ -349,7 +334,7 @@ TEST_CASE("a state that settles at the other value fails the state check in a de
     CHECK(error.id() == "CC-126");
     CHECK_THAT(error.what(), ContainsSubstring("sleep_stuck when \"!D&!GATE&Q\"")
                                  && ContainsSubstring("Q settled at 0 V"));
-    CHECK(cellchar::op_converged(read(fs::path(options.folder) / "joint.log")));
+    CHECK(cellchar::op_converged(read_text(fs::path(options.folder) / "joint.log")));
     CHECK_FALSE(fs::exists(fs::path(options.folder) / "alone" / "sleep_stuck_0"));
     CHECK(fs::exists(fs::path(options.folder) / "alone" / "sleep_stuck_1" / "alone.log"));
 }

@@ -34,12 +34,6 @@ const std::string kSleep = CELLCHAR_CASES "/sleep";
 const std::string kPexCell = "ifk_ll__dlclkn_1";
 const std::string kPexNetlist = kCases + "/ifk_ll__dlclkn_1.on.spice";
 
-std::string pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    return root && *root ? root : "/opt/pdk";
-}
-
 std::string kit_models_file()
 {
     return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
@@ -62,15 +56,6 @@ std::string scratch(const std::string& name)
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder.string();
-}
-
-std::string read(const fs::path& path)
-{
-    std::ifstream file(path);
-    REQUIRE(file);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 void write(const fs::path& path, const std::string& text)
@@ -268,7 +253,7 @@ TEST_CASE("a netlist copy renames its subcircuit and drops Magic's '#' from ever
     std::string folder = scratch("copy");
     std::string copy = cellchar::copy_netlist(kCases + "/marked.spice", "marked", "off", folder);
     CHECK(copy == (fs::path(folder) / "marked__off.spice").string());
-    std::string text = read(copy);
+    std::string text = read_text(copy);
     CHECK(text.rfind("* marked__off: subcircuit marked of ", 0) == 0);
     CHECK_THAT(text, ContainsSubstring("\n.subckt marked__off A Y VGND VNB VPB VPWR\n"));
     CHECK_THAT(text, ContainsSubstring("\nX2 Y a_120_21 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1092"));
@@ -288,7 +273,7 @@ TEST_CASE("a copy whose '#' removal would join two nets fails, and so does a '#'
     CHECK_THAT(error.what(), ContainsSubstring("marked_joined.spice:4: net a_120_21 and net a_120_21# (line 3)"));
     CHECK_FALSE(fs::exists(fs::path(folder) / "marked__on.spice"));
 
-    std::string text = read(kCases + "/marked.spice");
+    std::string text = read_text(kCases + "/marked.spice");
     write(fs::path(folder) / "device_marked.spice", text.replace(text.find("\nX1 "), 4, "\nX#1 "));
     error = call_error([&] { cellchar::copy_netlist(folder + "/device_marked.spice", "marked", "on", folder); });
     CHECK(error.id() == "CC-152");
@@ -304,7 +289,7 @@ TEST_CASE("the pex-form netlist passes the netlist check with its split nets, re
 {
     std::string folder = scratch("pex");
     std::string description = PROJECT_ROOT "/cells/ifk_ll__dlclkn_1/ifk_ll__dlclkn_1.char";
-    std::string text = read(kPexNetlist);
+    std::string text = read_text(kPexNetlist);
     for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{{"a_253_199#", "M#"},
                                                                                      {"a_527_47#", "EN#"}})
         for (std::size_t at = text.find(from); at != std::string::npos; at = text.find(from, at))
@@ -322,7 +307,7 @@ TEST_CASE("the pex-form netlist passes the netlist check with its split nets, re
     CHECK_THAT(prepared.junction_area, WithinRel(3.99697, 1e-6));
 
     // the raw extresist-on netlist, with zero areas, is still refused
-    std::string raw = read(kPexNetlist);
+    std::string raw = read_text(kPexNetlist);
     write(fs::path(folder) / "raw.spice", raw.replace(raw.find("as=0.08748"), 10, "as=0"));
     auto error = call_error([&] { cellchar::prepare_netlist(description, folder + "/raw.spice", kPexCell, "on", folder,
                                                             kit_models()); });

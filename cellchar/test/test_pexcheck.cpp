@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "pexcheck.hpp"
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
@@ -27,15 +28,6 @@ const std::string kCases = PROJECT_ROOT "/tests/cases/pexcheck";
 std::string case_file(const std::string& name)
 {
     return kCases + "/" + name;
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream stream(path, std::ios::binary);
-    REQUIRE(stream);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 void write_text(const std::string& path, const std::string& text)
