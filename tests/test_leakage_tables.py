@@ -1,8 +1,8 @@
 import importlib.util
-import shutil
-import tempfile
 import unittest
 from pathlib import Path
+
+from tests.case_folder import CaseFolder
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "leakage_tables"
@@ -12,20 +12,8 @@ tables = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tables)
 
 
-class Tables(unittest.TestCase):
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp(prefix="leakage_tables_"))
-        for path in CASES.iterdir():
-            shutil.copy(path, self.folder)
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    def edit(self, name, old, new):
-        path = self.folder / name
-        text = path.read_text()
-        self.assertIn(old, text)
-        path.write_text(text.replace(old, new, 1))
+class Tables(CaseFolder):
+    CASES = CASES
 
     def refused(self, says):
         with self.assertRaises(tables.TableError) as caught:

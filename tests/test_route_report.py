@@ -1,10 +1,11 @@
 import importlib.util
 import io
 import shutil
-import tempfile
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 from pathlib import Path
+
+from tests.case_folder import CaseFolder
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
@@ -22,22 +23,8 @@ def run(log, reports, cells, stem="drc.rpt"):
     return status, out.getvalue(), err.getvalue()
 
 
-class Case(unittest.TestCase):
-    """A copy of tests/cases/block in a scratch folder, edited per test."""
-
-    def setUp(self):
-        self.folder = Path(tempfile.mkdtemp(prefix="route_report_"))
-        for path in CASES.iterdir():
-            shutil.copy(path, self.folder)
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    def edit(self, name, old, new):
-        path = self.folder / name
-        text = path.read_text()
-        self.assertIn(old, text)
-        path.write_text(text.replace(old, new))
+class Case(CaseFolder):
+    CASES = CASES
 
     def rows(self):
         return route_report.summarise(self.folder / "route.txt", self.folder, "drc.rpt", self.folder / "cells.txt")
