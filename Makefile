@@ -58,7 +58,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 stage = start=$$(date +%s); $(2); status=$$?; \
 	echo "stage $(1): $$(($$(date +%s) - start)) s"; [ $$status -eq 0 ]
 
-.PHONY: all tools unit cells extract lib compare leakage leakage-picture pex-one block block-picture test-block test-views test-models signoff check lef-update lib-update clean FORCE
+.PHONY: all tools unit cells extract lib compare leakage leakage-picture pex-one block block-picture test-block test-views test-models test-steps signoff check lef-update lib-update clean FORCE
 
 all: tools cells lib block
 
@@ -213,6 +213,10 @@ test-models: $(EXTRACTED) $(CELLCHAR)
 	$(foreach corner,$(CORNERS),$(CELLCHAR) check-leakage --lib lib/ifk_ll__$(corner).lib --limits $(LIMITS) \
 		--corner $(corner) $(CELLS) &&) true
 
+# constraint searches on the extracted netlists against the same searches at a finer time step
+test-steps: $(EXTRACTED) tools
+	$(CMAKE_BUILD)/cellchar/cellchar_test "[extracted]"
+
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -225,6 +229,7 @@ check:
 	@$(call stage,block,$(MAKE) --no-print-directory block)
 	@$(call stage,test-block,$(MAKE) --no-print-directory test-block)
 	@$(call stage,test-models,$(MAKE) --no-print-directory test-models)
+	@$(call stage,test-steps,$(MAKE) --no-print-directory test-steps)
 	@$(call stage,test-views,$(MAKE) --no-print-directory test-views)
 	@$(call stage,signoff,$(MAKE) --no-print-directory signoff); result=$$?; \
 		echo "signoff/pending:"; cat signoff/pending; exit $$result

@@ -42,7 +42,7 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
 |---|---|
 | `all` | the tools, the cells and the timing views |
 | `tools` | build/cmake, with build/cmake/cellgen/cellgen, build/cmake/cellchar/cellchar and build/cmake/cellchar/pexcheck |
-| `unit` | the unit tests through ctest: the Catch2 cases, the route report's, the mid-pulse bench's and the leakage tables' unittest cases, and magic/pex.tcl on a generated buffer and on the inputs it must refuse |
+| `unit` | the unit tests through ctest: the Catch2 cases other than those tagged `[extracted]`, the route report's, the mid-pulse bench's and the leakage tables' unittest cases, and magic/pex.tcl on a generated buffer and on the inputs it must refuse |
 | `cells` | build/mag, build/gds and build/lef for every cell in `CELLS` |
 | `extract` | build/extracted/CELL.spice, the netlist that signoff simulates, from `signoff extract` |
 | `lib` | build/lib/ifk_ll__CORNER.lib for both corners and build/verilog/ifk_ll.v, from cellchar |
@@ -55,8 +55,9 @@ The cells' figures, with their size, timing and leakage against the kit's cells 
 | `test-block` | the block's bench in Icarus Verilog, on its RTL and on its routed netlist |
 | `test-views` | magic/views.tcl must reject an empty and a missing .mag |
 | `test-models` | the committed specify values against the typical Liberty, and every leakage state against an operating point in a deck of its own |
+| `test-steps` | the cellchar cases tagged `[extracted]`, which search constraints on the extracted netlists at the production time step and at a finer one |
 | `signoff` | `signoff run signoff/ifk_ll.toml` |
-| `check` | `tools`, `unit`, `cells`, `lib`, `leakage`, `block`, `test-block`, `test-models`, `test-views` and `signoff`, in that order, each with its wall time, and then signoff/pending |
+| `check` | `tools`, `unit`, `cells`, `lib`, `leakage`, `block`, `test-block`, `test-models`, `test-steps`, `test-views` and `signoff`, in that order, each with its wall time, and then signoff/pending |
 | `lef-update` | copies build/lef/*.lef to lef/ |
 | `lib-update` | copies build/lib/*.lib to lib/ and build/verilog/ifk_ll.v to verilog/ |
 | `clean` | removes build/ |
