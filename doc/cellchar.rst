@@ -154,7 +154,7 @@ Methods
    * - delay and slew
      - one transient per side state and table point, on the kit cell's index values
    * - constraints
-     - bisection on a 3 x 3 grid of reference and constrained transitions, visited in a snake so that each search starts from the point before. The first bracket is 64 ps around that seed (0 for the first point). Each end that does not pass or fail as it must is moved out by a doubling step, at most 8 times. Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, within 16 steps, and the passing end is reported. A search that does not bracket or converge fails the run.
+     - bisection on a 3 x 3 grid of reference and constrained transitions, visited in a snake so that each search starts from the point before. The first bracket is 64 ps around that seed (0 for the first point). Each end that does not pass or fail as it must is moved out by a doubling step, at most 8 times. Bisection stops when the bracket is under 5% of the value or 0.05 ps, whichever is larger, within 16 steps, and the passing end is reported. A search that does not bracket or converge fails the run. Every trial's largest time step is 5.00 ps, about half the delay runs' step at the least load.
    * - pass criterion
      - an expected output edge crosses 50% within 1.10 times the nominal delay of a relaxed trial (2 ns plus both ramps from the boundary) and the output ends within 10% of its new rail. An output with no expected edge stays within 10% of one rail for the whole window. An expected output pulse crosses 50% exactly twice, is at least 90% as wide between those crossings as the input pulse between its own, ends within 10% of its rest rail, and in a constraint trial starts within 1.10 times the nominal delay from the reference edge. In a pulse search whose output answers only the pulse's closing edge, the nominal delay is taken from that edge.
    * - pulse width
@@ -178,6 +178,8 @@ One ngspice process runs every measurement of a cell at a corner in the control 
 The control block prints one ``cellchar`` line per result. A run fails, naming its folder, on any ngspice error, a failed measure, a line that does not parse, a missing or repeated result, an output that did not settle, a state that did not hold, or more transients than its loops allow. A warning fails it too (CC-056), naming the log line, because ngspice goes on after a warning with an input that it has changed. An ngspice error inside a constraint or pulse search, such as a relaxed trial whose output never moves, fails naming the search and its line in the timing description. No Liberty file is written unless every job has passed.
 
 The times that a search computes reach the input sources as vectors, written with ``compose`` and ``let`` and given to ``alter`` whole. Text substitution (``$&``) keeps six digits, which is 10 fs at 20 ns, and it used to put the two corners of a triangle's apex on one time point. ngspice then warned of non-increasing PWL time points, 449 times in one run of the four cells at both corners (197 on vin_clk, 136 on vin_reset_b, 65 on vin_gate_n and 51 on vin_gate, ``make lib`` at 3cec476). With the vectors no deck warns, and no committed figure moved: the same run at 94a11b9 gave every trial the same outcome and every search the same result, both Liberty files came out byte-identical to lib/, and the relaxed trials' nominal delays moved by at most 0.03 ps. The cellchar test "a RESET_B pulse search on ramps wider than the pulse settles at the triangle's own clearing width" holds a triangle search to a clearing width worked out from the ideal cell's timer (401.0 ps on ramps of 833 ps).
+
+A trial's largest time step of 5.00 ps is 11 x 2^-41 s, a number of few binary digits, and the deck gives it with every digit. A run of whole steps then adds to the time without rounding, and no gap between the decimal times of a trial's corners is a whole number of steps. With a decimal step of 10.5 ps, a run of whole steps in a GATE setup trial of ifk_ll__dlclkrp_1 ended 1.25e-21 s short of CLK's falling corner, ngspice forced a step of that length, which cannot converge, and the trial stopped with "Timestep too small". The cellchar cases tagged ``[extracted]`` (``make test-steps``) run that search over its grid at both steps, and hold GATE's hold of ifk_ll__dlclkn_1 for a falling GATE at tt_025C_1v80 and 0.01 ns to the same search at a fifth of the step, within 5% or 2 ps.
 
 The sleep states of every cell at a corner are solved in one more job, in build/char/CORNER/sleep, beside the cells' own decks, so that the models load once a corner for all of them. ngspice 45 reports a failed operating point in many ways (source stepping failed, the operating point could not be simulated, simulations aborted), and after source stepping fails it tries a transient operating point, which can leave a floating node wherever its capacitors put it. Any of these discards the whole deck, and no figure is read from it. The states are then solved one to a deck, in sleep/alone/CELL_K. A state whose own point fails is solved once with ``rshunt`` = 1e15 ohm, and every node of that solution, less the models' internal nodes, starts a second deck without rshunt (sleep/seeded/CELL_K), which gives the figure. The shunted point is never reported, because ngspice also shunts the models' internal nodes, which moved ifk_ll__dlrtp_1's stored-0 figure by 3.4% at tt_025C_1v80. A state that settles in the other value side by side is solved again on its own, and the run fails, naming the cell and state, if it settles wrong again or if no deck solves it. Each figure printed by ``cellchar liberty`` names the route that gave it (joint, alone or seeded).
 

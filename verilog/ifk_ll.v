@@ -80,7 +80,7 @@ module ifk_ll__dlrtn_1 (
         (negedge GATE_N => (Q +: D)) = (0.3992, 0.4707);
         (D => Q) = (0.2914, 0.5373);
         (RESET_B => Q) = (0.2996, 0.3350);
-        $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1280);
+        $setuphold(posedge GATE_N, posedge D, 0.1600, -0.1240);
         $setuphold(posedge GATE_N, negedge D, 0.4480, -0.3520);
         $recrem(posedge RESET_B, posedge GATE_N, 0.1760, -0.1400);
         $width(negedge GATE_N, 0.3880);
@@ -118,10 +118,10 @@ module ifk_ll__dlclkn_1 (
 
     specify
         (CLK => GCLK) = (0.1495, 0.1844);
-        $setuphold(negedge CLK, posedge GATE, 0.1680, -0.1280);
-        $setuphold(negedge CLK, negedge GATE, 0.4800, -0.1760);
+        $setuphold(negedge CLK, posedge GATE, 0.1840, -0.1280);
+        $setuphold(negedge CLK, negedge GATE, 0.4800, -0.1320);
         $width(posedge CLK, 0.4840);
-        $width(negedge CLK, 0.3720);
+        $width(negedge CLK, 0.3880);
     endspecify
 
 endmodule
@@ -157,12 +157,12 @@ module ifk_ll__dlclkrp_1 (
 
     specify
         (CLK => GCLK) = (0.1779, 0.1919);
-        $setuphold(posedge CLK, posedge GATE, 0.3520, -0.1600);
-        $setuphold(posedge CLK, negedge GATE, 0.3840, -0.3360);
-        $setuphold(posedge CLK, posedge RESET_B, 0.3520, -0.1680);
-        $setuphold(posedge CLK, negedge RESET_B, 0.4160, -0.3680);
+        $setuphold(posedge CLK, posedge GATE, 0.3680, -0.1680);
+        $setuphold(posedge CLK, negedge GATE, 0.3840, -0.3200);
+        $setuphold(posedge CLK, posedge RESET_B, 0.3680, -0.1680);
+        $setuphold(posedge CLK, negedge RESET_B, 0.4160, -0.3520);
         $width(posedge CLK, 0.0920);
-        $width(negedge CLK, 0.4200);
+        $width(negedge CLK, 0.4360);
     endspecify
 
 endmodule

@@ -73,6 +73,14 @@ double max_step(const Timing& timing, double load)
     return timing.max_step_base + timing.max_step_per_farad * load;
 }
 
+// every digit of a double, so that ngspice reads back the same number
+std::string exact_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.17g", value);
+    return text;
+}
+
 // The points that a search computes go into a vector, because '$&' text keeps six digits, 10 fs at 20 ns,
 // which put both corners of a narrow pulse on one time point. Each tail point is a time and a level as
 // control-block expressions.
@@ -279,10 +287,13 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
         deck << "let stop = last + " << format_number(search.settle) << "\n";
     }
 
-    double step = max_step(timing, search.load) * 5;
+    // A run of whole largest steps that ended a rounding error short of an input corner made ngspice force a
+    // step too short to converge, and the trial stopped with "Timestep too small". A step of few binary
+    // digits, written to full precision, adds to the time without rounding, and no gap between the decimal
+    // times that a trial writes is a whole number of such steps.
+    std::string step = exact_number(timing.search_step);
     deck << "let tran_stop = stop + " << format_number(kTail) << "\n"
-         << "tran " << format_number(step) << " $&tran_stop " << format_number(search.start) << " "
-         << format_number(step) << "\n";
+         << "tran " << step << " $&tran_stop " << format_number(search.start) << " " << step << "\n";
     std::string out = lower(search.output);
     deck << "meas tran m_end find v(" << out << ") at=$&stop\n";
 

@@ -27,6 +27,7 @@ struct Timing {
     double step_per_farad = 5e4;     // and its growth with the load (50 ns/pF)
     double max_step_base = 10e-12;   // largest time step at no load
     double max_step_per_farad = 1e3; // and its growth with the load (1 ns/pF)
+    double search_step = 0x1.6p-38;  // largest time step of a constraint or pulse trial (5.00 ps)
     double bracket = 64e-12;         // first bracket of a constraint search
     int widen_limit = 8;             // times a bracket may double on either side
     int bisect_limit = 16;           // bisection steps after bracketing

@@ -42,6 +42,7 @@ cellchar::Job gate_job(const std::string& cell, const std::string& description)
     job.timing.step_base = 0.5e-9;
     job.timing.max_step_base = 0.2e-12;
     job.timing.max_step_per_farad = 0;
+    job.timing.search_step = 1e-12;
     job.timing.clock_pulse = 1e-9 - 0.01e-9 / 0.6;
     return job;
 }

@@ -30,6 +30,9 @@ cellchar::Job ideal_job(const std::string& cell, const std::string& description,
     job.models = kIdeal + "/ideal.lib";
     job.folder = (std::filesystem::temp_directory_path() / ("cellchar_test_" + cell)).string();
     job.timing.step_base = 0.5e-9;
+
+    // an ideal switch acts between two time points, so the trials step finely
+    job.timing.search_step = 1e-12;
     return job;
 }
 
@@ -208,6 +211,7 @@ TEST_CASE("a hold boundary of 0.2 ps comes out where the cell works and fails 30
     job.timing.step_base = 20e-12;
     job.timing.max_step_base = 0.002e-12;
     job.timing.max_step_per_farad = 0;
+    job.timing.search_step = 0.01e-12;
     auto outcome = cellchar::run_job(job);
     INFO(outcome.message);
     REQUIRE(outcome.ok);

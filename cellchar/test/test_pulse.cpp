@@ -47,6 +47,7 @@ cellchar::Job reset_job(const std::string& cell, const std::string& run)
     job.timing.step_base = 0.5e-9;
     job.timing.max_step_base = 0.2e-12;
     job.timing.max_step_per_farad = 0;
+    job.timing.search_step = 1e-12;
     return job;
 }
 

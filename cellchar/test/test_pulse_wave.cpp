@@ -86,6 +86,7 @@ cellchar::Job triangle_job()
     job.timing.step_base = 2e-9;
     job.timing.max_step_base = 0.2e-12;
     job.timing.max_step_per_farad = 0;
+    job.timing.search_step = 1e-12;
     return job;
 }
 

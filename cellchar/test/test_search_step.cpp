@@ -1,4 +1,5 @@
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
 #include <cmath>
@@ -13,6 +14,8 @@
 #include "runner.hpp"
 #include "support.hpp"
 
+using Catch::Matchers::ContainsSubstring;
+
 namespace {
 
 namespace fs = std::filesystem;
@@ -20,7 +23,7 @@ namespace fs = std::filesystem;
 const std::string kCases = CELLCHAR_CASES "/step";
 
 // one line of a library cell's description on the netlist that make extract writes, at a corner of the
-// sign-off limits and at the first point of the kit's constraint grid
+// sign-off limits and on the kit's constraint grid
 cellchar::Job extracted_job(const std::string& cell, const std::string& description, const std::string& corner_name,
                             const std::string& run)
 {
@@ -42,8 +45,6 @@ cellchar::Job extracted_job(const std::string& cell, const std::string& descript
     job.description = loaded.description;
     job.corner = *corner;
     job.grids = cellchar::kit_grids(liberty::read_file(kit_file), job.description.kit_cell, kit_file);
-    job.grids.related_transition.resize(1);
-    job.grids.constrained_transition.resize(1);
     job.netlist = loaded.netlist;
     job.models = models;
     job.spinit = pdk_root() + "/sky130A/libs.tech/ngspice/spinit";
@@ -62,22 +63,38 @@ double constraint_of(const cellchar::Job& job)
 
 }  // namespace
 
-// A listed miss: the searches run at five times the delay runs' largest step (52.5 ps at the least load),
-// where the race of GATE and CLK in the enable latch is integrated coarsely.
 TEST_CASE("GATE's hold of ifk_ll__dlclkn_1 for a falling GATE agrees with a search at a step five times finer",
-          "[extracted][!mayfail]")
+          "[extracted]")
 {
     auto job = extracted_job("ifk_ll__dlclkn_1", "dlclkn_1_gate_hold.char", "tt_025C_1v80", "production");
+    job.grids.related_transition.resize(1);
+    job.grids.constrained_transition.resize(1);
     REQUIRE(job.grids.related_transition[0] == 0.01);
     REQUIRE(job.grids.constrained_transition[0] == 0.01);
 
     auto finer = job;
-    finer.timing.max_step_base /= 5;
-    finer.timing.max_step_per_farad /= 5;
+    finer.timing.search_step /= 5;
     finer.folder += "_finer";
 
     double production = constraint_of(job);
     double reference = constraint_of(finer);
     INFO("production " << production << " ns, five times finer " << reference << " ns");
     CHECK(std::fabs(production - reference) <= std::max(0.05 * std::fabs(reference), 0.002));
+}
+
+TEST_CASE("GATE's setup of ifk_ll__dlclkrp_1 runs to its end over the grid, where a decimal step of 10.5 ps stops",
+          "[extracted]")
+{
+    // at 10.5 ps a run of whole steps ends 1.25e-21 s short of CLK's fall in the trial at 688 ps of the last point
+    auto job = extracted_job("ifk_ll__dlclkrp_1", "dlclkrp_1_gate_setup.char", "tt_025C_1v80", "production");
+    auto outcome = cellchar::run_job(job);
+    INFO(outcome.message);
+    CHECK(outcome.ok);
+
+    auto decimal = job;
+    decimal.timing.search_step = 10.5e-12;
+    decimal.folder += "_decimal";
+    auto stopped = cellchar::run_job(decimal);
+    CHECK_FALSE(stopped.ok);
+    CHECK_THAT(stopped.message, ContainsSubstring("CC-081") && ContainsSubstring("Timestep too small"));
 }
