@@ -169,3 +169,8 @@ After both latches landed, the plan added a comparison of timing and energy by o
      - RESET_B of dlrtp_1 sits between the cell's own 0.17 um met1 straps on the tracks at y = 0.85 and 1.53 um, which leave 0.51 um where the block router's M1M2_PR pad and its spacing need 0.54 um. In a routed block the kit's dlrtp_1 reaches zero violations, and this cell stalls with every violation at RESET_B or D.
      - A landing is free only where the M1M2_PR pad (0.32 by 0.26 um) fits with 0.14 um to the cell's other met1, and the cell's own met1 is drawn 0.14 um wide.
      - The cellgen cases "pad 0.14 um from another net's met1 is free and 0.135 um is blocked, on each side" (on the M1M2_PR pad), "every signal pin of every cell under cells/ keeps two free landings" and "met1 of every cell under cells/ is at most 0.14 um wide outside its mcon pads", and the routed block of every CI run (doc/block.rst). With the cells of 2495458 the block still had 41 violations after its seventh iteration (iteration 6), where that run was stopped. With those of 13bf6f7 it routes to zero.
+   * - C1
+     - high
+     - Searches stepped at 52.5 ps: dlclkn_1's GATE hold read -176 ps, and -132 ps stepped finer.
+     - Trials step at 5.00 ps, a short binary fraction.
+     - The cellchar cases of ``make test-steps``.
