@@ -14,7 +14,7 @@ ifk_ll_regbank is a latch register bank of four 8-bit words, an 8-bit shadow wor
      - clock of the four word gates, the shadow gate and the cleared word's gate
    * - rst_n
      - input
-     - clears every word while low, without a clock, and closes the cleared word's gate
+     - clears every word while low, without a clock, and closes the cleared word's gate; it must stay low through at least one high phase of clk with shadow_we low
    * - we
      - input
      - write enable
@@ -43,7 +43,7 @@ ifk_ll_regbank is a latch register bank of four 8-bit words, an 8-bit shadow wor
      - output
      - the cleared word
 
-A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. The shadow word's clock gate takes shadow_we at the falling edge of clk instead. wdata is then written to the shadow word while clk stays low and must be steady at the next rising edge, which closes it. shadow_q shows the shadow word at all times, including while it is open.
+A word's clock gate takes we and waddr at the rising edge of clk that opens the word. wdata is written while clk stays high and must be steady at the falling edge that closes the word. The shadow word's clock gate takes shadow_we at the falling edge of clk instead. wdata is then written to the shadow word while clk stays low and must be steady at the next rising edge, which closes it. shadow_q shows the shadow word at all times, including while it is open. The shadow gate's enable latch has no reset and takes shadow_we only while clk is high (Cells, ifk_ll__dlclkn_1). If rst_n is released before clk has run, the shadow word takes wdata while clk is low and holds it. With clk held low from power-up and rst_n released before clk started, the shadow word took wdata (0xA5) while shadow_we was low and kept it after clk started, at tt_025C_1v80 and ss_100C_1v60, in transients that are not held in the repository. The first clear of ``make test-block`` keeps rst_n low across the first high phase of clk.
 
 The cleared word's clock gate takes clear_we at the rising edge of clk, as the four word gates take we, and wdata is written while clk stays high. Its enable latch stores clear_we and rst_n together, so rst_n is timed like clear_we, with setup and hold against the rising edge of clk. A low rst_n clears the gate's enable while clk is low and never shortens a gated clock pulse already running. The latches themselves are cleared at once, without a clock. After rst_n is released, the word is written again from the next rising edge of clk, never within the high phase in which the release arrives. clear_q shows the cleared word at all times.
 

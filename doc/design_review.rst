@@ -174,3 +174,8 @@ After both latches landed, the plan added a comparison of timing and energy by o
      - Searches stepped at 52.5 ps: dlclkn_1's GATE hold read -176 ps, and -132 ps stepped finer.
      - Trials step at 5.00 ps, a short binary fraction.
      - The cellchar cases of ``make test-steps``.
+   * - D1
+     - medium
+     - Powered up with CLK low, dlclkn_1 came up enabled and the block's shadow word took wdata; with lib/, power tools count CLK's energy twice in enabled cycles.
+     - Cells and ifk_ll_regbank state both.
+     - No bench; ``plan:review-T2`` names the state.
