@@ -73,14 +73,6 @@ double max_step(const Timing& timing, double load)
     return timing.max_step_base + timing.max_step_per_farad * load;
 }
 
-// every digit of a double, so that ngspice reads back the same number
-std::string exact_number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.17g", value);
-    return text;
-}
-
 // The points that a search computes go into a vector, because '$&' text keeps six digits, 10 fs at 20 ns,
 // which put both corners of a narrow pulse on one time point. Each tail point is a time and a level as
 // control-block expressions.
@@ -289,9 +281,9 @@ void emit_trial(std::ostringstream& deck, const Job& job, const Search& search, 
 
     // A run of whole largest steps that ended a rounding error short of an input corner made ngspice force a
     // step too short to converge, and the trial stopped with "Timestep too small". A step of few binary
-    // digits, written to full precision, adds to the time without rounding, and no gap between the decimal
-    // times that a trial writes is a whole number of such steps.
-    std::string step = exact_number(timing.search_step);
+    // digits, written with all 17 digits so that ngspice reads back the same double, adds to the time
+    // without rounding, and no gap between the decimal times that a trial writes is a whole number of such steps.
+    std::string step = format_number(timing.search_step, 17);
     deck << "let tran_stop = stop + " << format_number(kTail) << "\n"
          << "tran " << step << " $&tran_stop " << format_number(search.start) << " " << step << "\n";
     std::string out = lower(search.output);
@@ -502,10 +494,10 @@ std::vector<Search> searches(const Job& job)
 
 }  // namespace
 
-std::string format_number(double value)
+std::string format_number(double value, int digits)
 {
     char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
     return text;
 }
 

@@ -139,7 +139,8 @@ CellResults parse_results(const Job& job, const std::string& log);
 double worst_of(const std::vector<double>& values);
 double least_of(const std::vector<double>& values);
 
-std::string format_number(double value);
+// VALUE to DIGITS significant digits; 17 gives back the same double
+std::string format_number(double value, int digits = 9);
 
 // control-block lines that give PIN's source its fixed points and then one pulse from BASE_LEVEL whose 50%
 // points lie at FIRST and FIRST plus the vector width, with straight full-swing ramps of RAMP seconds; they
